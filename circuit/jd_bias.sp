@@ -10,7 +10,7 @@ xp2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.4
 
 * array replica
 xp3 VBN pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ two core units, 62.5 uA
-xn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a quarter of one 36 um array device
+xn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a quarter of one 36 um array device
 
 * pre-driver replica
 xp4 VBP pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ six core units, 187 uA

@@ -24,7 +24,7 @@ xcg G1c VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrcg VDD G1c VSS sky130_fd_pr__res_high_po w=1 l=3
 
 * tuned load, resonates the 1.33 pF of G2 and the cascode drain near 2 GHz
-xl1 VDD D ind_q10 l=4.7n
+xl1 VDD D ind_q10 l=2.8n
 
 * damping, 440 ohm
 xrd VDD D VSS sky130_fd_pr__res_high_po w=2 l=1.5
