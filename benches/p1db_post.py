@@ -26,6 +26,7 @@ STRESS = [
     ("cell_cas_vdg_sw", 5.5, "drn", "vcas_sw"),
     ("cell_cas_vgs_on", 5.5, "vdd", "x1"),
     ("mim_ch", 5.0, "drn", "vdd"),
+    ("mim_tank", 5.0, "drn", "out_mid"),
     ("mim_out", 5.0, "out_mid", "rfout"),
     ("predrv_cs_vds", 1.95, "pd_d1", "vss"),
     ("predrv_cs_vgs", 1.95, "g1", "vss"),

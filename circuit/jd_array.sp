@@ -12,9 +12,9 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * range switch
 xrsw RANGE VCAS_SW VDD VSS jd_rsw
 
-* cascode gate bus MIMs, 0.8 and 1.8 pF
+* cascode gate bus MIMs, 0.8 and 4.1 pF
 xcon VDD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcsw VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * cells 1 to 4, always on
 xc1 G2 VDD DRN VDD VSS jd_cell

@@ -4,13 +4,13 @@
 * constant-gm core
 xn1 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ array L and current density (31 uA in 3 um)
 xn2 pgate ngate rtop VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ 16 units of xn1: gm(xn1) = 1.5/R, and supply and mismatch move the current less than at 4
-xr rtop VSS VSS sky130_fd_pr__res_high_po w=1 l=12.4 $ 4.41 kohm gives 31 uA at typical
+xr rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.9 $ 4.41 kohm gives 31 uA at typical
 xp1 ngate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps xn2 saturated at 1.54 V, L = 2 for output resistance
 xp2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xp1
 
 * array replica
 xp3 VBN pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ two core units, 62.5 uA
-xn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a quarter of one 36 um array device
+xn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a quarter of one 60 um array device
 
 * pre-driver replica
 xp4 VBP pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ six core units, 187 uA

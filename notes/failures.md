@@ -35,6 +35,21 @@ This is the main open item. Recorded attempts, each at typical with `p1db`:
 
 Cause, as far as it is understood: the G2 bus needs about 0.6 V of swing for the array to reach its rated current. The pre-driver's output conductance at G2 is about 13 mS (77 ohm), of which the feedback resistor accounts for about 5 mS and the damping resistor for about 5 mS, so the pre-driver compresses early. At ss_hot the array itself is weak as well: with 0.6 V on G2 the drain swing reaches only 1.09 V. A lower Ropt with more cell current, or a series branch with less loss than the 10 nH inductor (1.9 dB for the whole network), is the next step. The row stays in the pending list with its best figure.
 
+### How the first cut compressed at ss_hot
+
+One period of the `p1db` waveforms at the 1 dB point (available input -10 dBm, OP1dB 3.85 dBm) on the landed first cut, at ss_hot, read from `p1db.txt`:
+
+| node | minimum | maximum | mean |
+|---|---|---|---|
+| G2 | 0.32 V | 1.11 V | 0.75 V |
+| x of cell 1 (cascode source) | 0.46 V | 0.83 V | 0.64 V |
+| DRN | 0.96 V | 2.62 V | 1.65 V |
+| choke current | -11 mA | 36 mA | 11.5 mA |
+
+At the current peak G2 sits at 1.1 V while x has fallen to 0.46 V, because the thick-oxide cascode needs about 1.25 V of Vgs at that current with its gate on VDD (1.71 V). The 36/0.3 CS device is then in triode and its transconductance collapses. The drain itself still has 0.96 V at its minimum, so the first cut compressed in the CS device under the cascode and not at the drain's knee. The drain swing was only 0.83 V in amplitude, and the array's small-signal gain already fell before G2 reached 0.6 V. Driven from an ideal source on G2 (scratch bench, the array with its network into 50 ohm), the array alone gave 7.2 dBm at 1 dB and 8.8 dBm saturated, with 27 % drain efficiency. The output network lost 1.9 dB, mostly in the 10 nH series inductor.
+
+The fix that followed is to make the CS device wide enough to carry the peak current in triode at about 0.3 V (60/0.3 per cell, from the nfet_01v8 table at Vds 0.3 V), to widen the cascode to 200/0.5, and to lower Ropt to about 19 ohm with a network of shunt choke, a series tank at 2 f0 and a series MIM, which allows about 2.9 pF at the drain.
+
 ## PAE under 15 %
 
 PAE follows the compression point: 14.3 % at typical, 14.9 % at ss_cold and 8.3 % at ss_hot, 21.6 % at ff_cold where OP1dB is 11.2 dBm. The attempts above are also its attempts.
