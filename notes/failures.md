@@ -18,6 +18,10 @@ With a low-pass pi output network (series inductor, shunt MIM at RFOUT, DC block
 
 The step came out near 12.9 dB. Splitting the chain showed the array itself within 0.05 dB of 12.04 dB, and the excess already at G1. Two paths feed the output current back to the input in the high range only. The choke's RF current flowed through VDD into the pre-driver's tuned load, and the VSS bond wire carries the load current back to the chip. Fixes: the pre-driver now runs from VDDP, a 12 ohm and 20 pF filter, and the VDD decoupling was raised to 100 pF. About 0.5 dB remained from the VSS bond wire (an ideal VSS gives 12.13 to 12.16 dB), and the RC feedback of `jd_stab` was set to offset part of it. That left 12.79 dB at ff_cold, 2.1 GHz, where the gain was highest (20.7 dB). The feedback through the bond wire grows with the gain, so the pre-driver's input termination was lowered from 280 to 140 ohm and the input match solved again. S21 fell by about 2.5 dB, and the step is now 11.50 to 12.47 dB over all corners and frequencies. The ground sweep (`make ground_sweep`) shows the step rising well past 12.6 dB at 0.5 nH and 1 nH, so the bond wire matters more here than the degeneration that the plan budgeted, and 0.15 nH is a limit of the assembly.
 
+## Array step narrowed by the VSS bond wire
+
+With the stronger cells, the array alone gave a step of only 11.35 dB at typical and 11.11 dB at ss_hot when its G2 drive was referenced to the board's ground (scratch bench, G2 from 50 ohm, the network into 50 ohm). The same bench with an ideal VSS gave 11.89 dB, and removing the RC feedback moved it by 0.05 dB, so the 0.15 nH VSS bond wire took about 0.54 dB off the high range. The load current returns through that wire, and a drive referenced to the board adds the bounce to every cell's Vgs. On the chip, G2 is driven by the pre-driver, whose tank and decoupling return to the chip's VSS. With the G2 source returned to the chip-side VSS, as the pre-driver is, the array's step is 11.71 to 12.05 dB over the four corners at 2.0 GHz, with a mismatch sigma of 0.047 dB over 30 samples at tt. The whole-driver `sparam` bench keeps the board-referenced 50 ohm source at RFIN, so the bond wire's effect through the pre-driver is still judged there.
+
 ## Feedback capacitor shorted by a node name
 
 After FB was added as a port of `jd_predrv`, the internal node `fb` and the port `FB` became one node, because ngspice does not tell case apart. Rf then tied the drain to G1 at DC, G1 sat at 1.48 V and the gain fell to -12 dB. Fix: the internal node is now `rfmid`.
@@ -68,7 +72,15 @@ With a 30 ohm supply filter and a 100 um cascode, the pre-driver's thin-oxide dr
 
 ## Second-harmonic load with too large a real part
 
-`classj` gives Z(2 f0) = 8.1 - j39.6 ohm at typical, where the class-J load wants a real part under 3.5 ohm. The network alone, with the devices as ideal capacitors, gave 3.1 ohm, so the extra loss comes from the cells at 4 GHz. Open; it is not a locked row.
+On the first cut `classj` gave Z(2 f0) = 8.1 - j39.6 ohm at typical, a real part of 23 % of Ropt where the class-J load allows 10 %. The network alone, with the devices as ideal capacitors, gave 3.1 ohm, so most of the extra loss came from the cells at 4 GHz.
+
+With the lower Ropt, the new network and a 4.1 pF MIM on VCAS_SW, the real part at typical is 3.09 ohm against Ropt = 17.9 ohm, or 17 %. The attempts, each with C_H and the choke solved again for Z(f0) = Ropt (1 + j) and Im Z(2 f0) = -(3 pi / 8) Ropt (scratch AC probe at DRN, tt):
+
+1. VCAS_SW MIM 1.8 pF: the array's drain conductance at 4 GHz was 3.9 mS in the high range and 1.1 mS in the low range. The bus behind the switched cascodes' Cgd is the driver's on-resistance in parallel with the MIM, and its real part falls as 1 / C squared. With 4.1 pF the conductance fell to 2.8 mS and the real part to 3.09 ohm.
+2. Series tank inductor 0.7, 1.0, 1.5 and 2.0 nH: the real part stayed between 0.168 and 0.185 Ropt, and the loss at f0 rose from 1.94 to 2.16 dB with the larger inductors. The tank was kept at 1.0 nH.
+3. The sum by element at typical is the cells (2.8 mS, about 1.2 ohm), the choke (about 0.7 ohm), the tank's parallel resistance (about 0.8 ohm) and the RC feedback (0.1 ohm). The class-J conditions fix the choke at w L = 0.81 Ropt, and with Q = 10 the choke alone gives 0.043 Ropt at 2 f0 whatever Ropt is. The tank gives about 0.04 Ropt, so 0.1 Ropt would leave the sixteen cells under 0.02 Ropt, a third of what they give now.
+
+The real part stays on the pending list with this cause.
 
 ## Bias current low at ss_cold
 
