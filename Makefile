@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/jewel_drive.toml
 LONG := runs/long.toml
-BENCHES := sparam p1db classj quiescent function startup predrv_loop
+BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop
 TYPICAL := build/typical
 
 .PHONY: all deps typical test pytest signoff pending tables mismatch300 ground_sweep toggle_full runs
@@ -35,6 +35,7 @@ pending:
 	@cat signoff/pending
 
 include mk/tables.mk
+include mk/crossings.mk
 
 # long runs, recorded under runs/
 runs: mismatch300 ground_sweep toggle_full

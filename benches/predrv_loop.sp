@@ -14,8 +14,8 @@ rload rfout 0 50
 vrange rangesrc 0 {vdd*rng}
 rrange rangesrc range 50
 
-* driver with the feedback return brought out on fb
-xdut rfin rfout range vdd vss g1 fb jewel_drive_open
+* driver with the feedback return brought out on fb, jd_stab closed
+xdut rfin rfout range vdd vss g1 fb g2 g2 jewel_drive_open
 
 * Tian probe at fb, a voltage run (vprobe 1 V) and a current run (iprobe 1 A)
 * V is v(fb) and I is i(vprobe), suffixed v or i by run

@@ -1,17 +1,18 @@
 * jewel_drive: NB-IoT transmit driver, top level
 .subckt jewel_drive RFIN RFOUT RANGE VDD VSS
-xo RFIN RFOUT RANGE VDD VSS G1 G1 jewel_drive_open
+xo RFIN RFOUT RANGE VDD VSS G1 G1 G2 G2 jewel_drive_open
 .ends jewel_drive
 
-* The driver with the pre-driver's feedback return brought out on FB, so that
-* the loop-gain testbench can open it. jewel_drive ties FB to G1.
-.subckt jewel_drive_open RFIN RFOUT RANGE VDD VSS G1 FB
+* The driver with the pre-driver's feedback return on FB and jd_stab's return
+* on SB, so that the loop-gain testbenches can open either loop. jewel_drive
+* ties FB to G1 and SB to G2.
+.subckt jewel_drive_open RFIN RFOUT RANGE VDD VSS G1 FB G2 SB
 
 * chain
 xin RFIN G1 VSS jd_inmatch
 xpd G1 FB G2 VBP VDDP VSS jd_predrv
 xarr G2 DRN VBN RANGE VDD VSS jd_array
-xstab DRN G2 VSS jd_stab
+xstab DRN SB VSS jd_stab
 xout DRN RFOUT VDD VSS jd_outmatch
 xbias VBN VBP VDD VSS jd_bias
 

@@ -26,25 +26,25 @@ Signal path
 Blocks and ports
 ----------------
 
-============== ============================== ==============================================================
-block          ports                          contents
-============== ============================== ==============================================================
-jewel_drive    RFIN RFOUT RANGE VDD VSS       instantiates jewel_drive_open with FB tied to G1
-jewel_drive_   RFIN RFOUT RANGE VDD VSS G1 FB all blocks, 100 pF of VDD decoupling, the VDDP filter, wire loads
+============== ==================================== ==================================================================
+block          ports                                contents
+============== ==================================== ==================================================================
+jewel_drive    RFIN RFOUT RANGE VDD VSS             instantiates jewel_drive_open with FB tied to G1 and SB to G2
+jewel_drive_   RFIN RFOUT RANGE VDD VSS G1 FB G2 SB all blocks, 100 pF of VDD decoupling, the VDDP filter, wire loads
 open
-jd_inmatch     RFIN G1 VSS                    5 pF DC block, pi section (20 fF, 6.0 nH, 0.47 pF)
-jd_predrv      G1 FB OUT VBP VDD VSS          nfet_01v8 192/0.15 with 17 ohm degeneration under a
-                                              g5v0d10v5 400/0.5 cascode, 140 ohm termination to the
-                                              decoupled VBP, 4.7 nH tuned load, 440 ohm damping,
-                                              5 kohm feedback with a MIM to FB, 12 pF output DC block
-jd_array       G2 DRN VBN RANGE VDD VSS       16 jd_cell, Rb 3 kohm, 2 pF on VBN, gate-bus MIMs, jd_rsw
-jd_cell        G CG D VDD VSS                 nfet_01v8 36/0.3 under g5v0d10v5 150/0.5, 33 fF of C_H to VDD
-jd_rsw         RANGE VCAS_SW VDD VSS          two inverters from VDD, the output one of g5v0d10v5 devices
-jd_bias        VBN VBP VDD VSS                beta-multiplier core on res_high_po, start-up, replicas
-jd_stab        DRN G2 VSS                     about 4 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS              2.74 nH choke, 10.1 nH and 0.89 pF in series to RFOUT
-ind_q10        P N                            L with series R = 2 pi 2.0 GHz L / 10
-============== ============================== ==============================================================
+jd_inmatch     RFIN G1 VSS                          5 pF DC block, pi section (20 fF, 6.0 nH, 0.47 pF)
+jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 192/0.15 with 17 ohm degeneration under a
+                                                    g5v0d10v5 400/0.5 cascode, 140 ohm termination to the
+                                                    decoupled VBP, 4.7 nH tuned load, 440 ohm damping,
+                                                    5 kohm feedback with a MIM to FB, 12 pF output DC block
+jd_array       G2 DRN VBN RANGE VDD VSS             16 jd_cell, Rb 3 kohm, 2 pF on VBN, gate-bus MIMs, jd_rsw
+jd_cell        G CG D VDD VSS                       nfet_01v8 36/0.3 under g5v0d10v5 150/0.5, 33 fF of C_H to VDD
+jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
+jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
+jd_stab        DRN G2 VSS                           about 4 kohm in series with 0.2 pF
+jd_outmatch    DRN RFOUT VDD VSS                    2.74 nH choke, 10.1 nH and 0.89 pF in series to RFOUT
+ind_q10        P N                                  L with series R = 2 pi 2.0 GHz L / 10
+============== ==================================== ==================================================================
 
 RANGE high turns on all sixteen cells, and RANGE low leaves cells 1 to 4 on.
 Every CS gate stays on G2 in both ranges.
@@ -81,7 +81,9 @@ Changes from the planned architecture
 2. ``jd_stab`` has a VSS port, for the body of its poly resistor.
 3. ``jd_predrv`` has an FB port, the feedback return, so that the loop can be
    opened by a testbench. The top level is split into ``jewel_drive_open``
-   (with G1 and FB) and ``jewel_drive``, which ties them.
+   (with G1, FB, G2 and SB) and ``jewel_drive``, which ties FB to G1 and SB
+   to G2. SB is the G2 end of ``jd_stab``, brought out in the same way so
+   that the ``stab_loop`` testbench can open the RC feedback around the array.
 4. The pre-driver runs from VDDP (12 ohm, 20 pF), and VDD decoupling is
    100 pF, to keep the output stage's RF current on VDD out of the tuned load.
 5. The output network has no shunt element: choke, series inductor, series

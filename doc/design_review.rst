@@ -196,7 +196,12 @@ Review of the architecture as built
      - K above 1 alone does not prove stability (S11 = S22 = 0 with
        S12 S21 = 1.5 gives K = 1.08). Only the pre-driver loop has a break
        point, and the ``jd_stab`` loop around the array has none.
-     - mu is reported beside K. A loop-gain testbench for the ``jd_stab``
-       loop is still to be written.
+     - mu is reported beside K. ``jewel_drive_open`` brings the G2 end of
+       ``jd_stab`` out as SB, and ``stab_loop`` opens that loop there with a
+       Tian probe, with the whole chain ahead of the array and the output
+       match into 50 ohm.
      - ``sparam`` prints mu_min for the four cases (at least 1.0004 at every
-       corner). The ``jd_stab`` loop is on the pending list.
+       corner). ``stab_loop`` at every corner: the loop gain is at most
+       -10.9 dB (ss_cold, high range, raised bias, 1.98 GHz) against the
+       -6 dB row. ``make crossings``: at most -9.8 dB, with fast transistors
+       and high passives.

@@ -33,3 +33,29 @@ def read_sparams(path, z0=50.0):
     s[:, 0, 1] = table[:, 5] + 1j * table[:, 6]
     s[:, 1, 1] = table[:, 7] + 1j * table[:, 8]
     return skrf.Network(frequency=skrf.Frequency.from_f(freqs, unit="Hz"), s=s, z0=z0)
+
+
+def read_probe_runs(voltage_path, current_path, start_hz, stop_hz):
+    """Frequencies and the four probe values of a Tian probe's voltage and current runs.
+
+    Each table holds frequency, then v(x) and i(vprobe) as real and imaginary
+    parts. Returns freqs, v_vrun, i_vrun, v_irun, i_irun, ready for
+    jdmeas.loop.tian_loop_gain.
+    """
+    runs = []
+    for path in (voltage_path, current_path):
+        table = read_columns(path, 5)
+        freqs = table[:, 0]
+        if abs(freqs[0] / start_hz - 1) > 1e-6 or abs(freqs[-1] / stop_hz - 1) > 1e-6:
+            raise ValueError(
+                f"{path}: sweeps {freqs[0]:.4g} to {freqs[-1]:.4g} Hz, "
+                f"not {start_hz:.4g} to {stop_hz:.4g} Hz"
+            )
+        if np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"{path}: frequencies do not rise")
+        runs.append((freqs, table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]))
+
+    (freqs, v_vrun, i_vrun), (freqs_irun, v_irun, i_irun) = runs
+    if freqs.shape != freqs_irun.shape or not np.allclose(freqs, freqs_irun, rtol=1e-9, atol=0):
+        raise ValueError(f"{voltage_path} and {current_path} have different frequencies")
+    return freqs, v_vrun, i_vrun, v_irun, i_irun

@@ -9,6 +9,7 @@ from jdmeas.loop import (
     tian_loop_gain,
     unity_crossings,
 )
+from jdmeas.spice import read_probe_runs
 
 # 100 points a decade from 10 MHz to 20 GHz, as the bench sweeps
 FREQS_HZ = np.logspace(7, np.log10(2e10), 331)
@@ -197,3 +198,121 @@ def test_garbled_probe_runs_raise():
         tian_loop_gain(runs[0], ["a", "b", "c"], runs[2], runs[3])
     with pytest.raises(ValueError):
         tian_loop_gain([[0.2]], [[1e-3]], [[50.0]], [[0.3]])
+
+
+# probe tables as the loop benches write them with wrdata
+
+SWEEP_HZ = (0.1e9, 6e9)
+FIVE_POINTS_HZ = np.array([0.1e9, 1.5e9, 2.05e9, 4.5e9, 6e9])
+
+# T = 0.1 / (0.01 + 0.01) = 5, below the unilateral loop's 10
+WEAKER = np.array([[0.01, 0.1], [0.0, 0.01]], dtype=complex)
+
+
+def write_run(path, freqs, voltage, current):
+    rows = np.column_stack([freqs, voltage.real, voltage.imag, current.real, current.imag])
+    np.savetxt(path, rows, fmt="%.10e")
+
+
+def probe_tables(folder, matrices, freqs):
+    runs = np.array([probe_runs(y) for y in matrices]).T
+    write_run(folder / "vrun.txt", freqs, runs[0], runs[1])
+    write_run(folder / "irun.txt", freqs, runs[2], runs[3])
+    return folder / "vrun.txt", folder / "irun.txt"
+
+
+def test_probe_tables_give_the_loop_gain(tmp_path):
+    freqs = np.linspace(*SWEEP_HZ, 3)
+    matrices = [UNILATERAL, BILATERAL, 2 * BILATERAL.T]
+    paths = probe_tables(tmp_path, matrices, freqs)
+    read_freqs, *runs = read_probe_runs(*paths, *SWEEP_HZ)
+    assert read_freqs == pytest.approx(freqs)
+    loop = tian_loop_gain(*runs)
+    for y, value in zip(matrices, loop):
+        assert value == pytest.approx((y[0, 1] + y[1, 0]) / (y[0, 0] + y[1, 1]), rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "matrices, peak_index",
+    [
+        ([UNILATERAL, WEAKER, BILATERAL], 0),
+        ([WEAKER, UNILATERAL, BILATERAL], 1),
+        ([BILATERAL, WEAKER, UNILATERAL], 2),
+    ],
+)
+def test_probe_tables_peak_wherever_it_lies(tmp_path, matrices, peak_index):
+    freqs = np.linspace(*SWEEP_HZ, 3)
+    read_freqs, *runs = read_probe_runs(*probe_tables(tmp_path, matrices, freqs), *SWEEP_HZ)
+    peak_db, peak_hz = peak_gain(read_freqs, tian_loop_gain(*runs))
+    assert peak_hz == pytest.approx(freqs[peak_index])
+    assert peak_db == pytest.approx(20.0, abs=1e-6)
+
+
+def drop_middle_row(voltage, current):
+    return voltage[:2] + voltage[3:], current
+
+
+def move_middle_frequency(voltage, current):
+    return voltage, [line.replace("2.0500000000e+09", "2.0600000000e+09", 1) for line in current]
+
+
+def cut_sweep_short(voltage, current):
+    return voltage[:-1], current
+
+
+def start_late(voltage, current):
+    return voltage, current[1:]
+
+
+def swap_rows(voltage, current):
+    return voltage[:1] + voltage[2:3] + voltage[1:2] + voltage[3:], current
+
+
+def nan_value(voltage, current):
+    fields = current[3].split()
+    fields[2] = "nan"
+    return voltage, current[:3] + [" ".join(fields)] + current[4:]
+
+
+def text_value(voltage, current):
+    fields = voltage[1].split()
+    fields[4] = "1.0e-3j"
+    return voltage[:1] + [" ".join(fields)] + voltage[2:], current
+
+
+def drop_last_column(voltage, current):
+    return [line.rsplit(" ", 1)[0] for line in voltage], current
+
+
+def empty_table(voltage, current):
+    return voltage, []
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (drop_middle_row, "different frequencies"),
+        (move_middle_frequency, "different frequencies"),
+        (cut_sweep_short, "sweeps"),
+        (start_late, "sweeps"),
+        (swap_rows, "do not rise"),
+        (nan_value, "NaN"),
+        (text_value, "row of numbers"),
+        (drop_last_column, "columns"),
+        (empty_table, "no rows"),
+    ],
+)
+def test_garbled_probe_tables_raise(tmp_path, edit, message):
+    paths = probe_tables(tmp_path, [BILATERAL] * 5, FIVE_POINTS_HZ)
+    lines = [path.read_text().splitlines() for path in paths]
+    for path, text in zip(paths, edit(*lines)):
+        path.write_text("".join(line + "\n" for line in text))
+    with pytest.raises(ValueError, match=message):
+        read_probe_runs(*paths, *SWEEP_HZ)
+
+
+def test_missing_probe_table_raises(tmp_path):
+    voltage_path, current_path = probe_tables(tmp_path, [BILATERAL] * 5, FIVE_POINTS_HZ)
+    current_path.unlink()
+    with pytest.raises(ValueError, match="cannot be read"):
+        read_probe_runs(voltage_path, current_path, *SWEEP_HZ)

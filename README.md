@@ -34,7 +34,7 @@ Every figure below is from the schematic, with estimated wire loads, in the run 
 | S11, both ranges (stretch) | at most -10 dB | -18.2 dB | ff_cold | met |
 | IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | not measured |
 
-The long runs are kept under `runs/` with their logs: `make mismatch300` (the step's sigma over 300 samples at tt), `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on VSS) and `make toggle_full` (RANGE toggled at full drive at ss_cold).
+The long runs are kept under `runs/` with their logs: `make mismatch300` (the step's sigma over 300 samples at tt), `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on VSS) and `make toggle_full` (RANGE toggled at full drive at ss_cold). `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. At the last run OP1dB and PAE were missed at the first two of these corners (6.4 and 0.15 dBm), and the pre-driver loop again had no unity crossing.
 
 ## Commands
 

@@ -33,7 +33,7 @@ This is the main open item. Recorded attempts, each at typical with `p1db`:
 5. A transient at fixed drive showed the pre-driver drain swinging 0.77 V while G2 swung 0.56 V: the 3.2 pF DC block and the 1.33 pF of G2 formed a divider. With a 12 pF block, OP1dB is 7.89 dBm at typical, 7.18 dBm at ss_cold and 11.2 dBm at ff_cold, but still 3.85 dBm at ss_hot (final circuit).
 6. Cells widened to 48/0.3 and 200/0.5, with C_H trimmed to keep the drain capacitance and the tuned load retuned: OP1dB 8.16 dBm at typical but 4.06 dBm at ss_hot, while S21 at ss_hot fell to 11.5 dB. Not kept.
 
-Cause, as far as it is understood: the G2 bus needs about 0.6 V of swing for the array to reach its rated current. The pre-driver's output conductance at G2 is about 13 mS (77 ohm), of which the feedback resistor accounts for about 5 mS and the damping resistor for about 5 mS, so the pre-driver compresses early. At ss_hot the array itself is weak as well: with 0.6 V on G2 the drain swing reaches only 1.09 V. A lower Ropt with more cell current, or a series branch with less loss than the 10 nH inductor (1.9 dB for the whole network), is the next step. The row stays in the pending list with its best figure.
+Cause, as far as it is understood: the G2 bus needs about 0.6 V of swing for the array to reach its rated current. The pre-driver's output conductance at G2 is about 13 mS (77 ohm), of which the feedback resistor accounts for about 5 mS and the damping resistor for about 5 mS, so the pre-driver compresses early. At ss_hot the array itself is weak as well: with 0.6 V on G2 the drain swing reaches only 1.09 V. A lower Ropt with more cell current, or a series branch with less loss than the 10 nH inductor (1.9 dB for the whole network), is the next step. The row stays in the pending list with its best figure. The corner crossings (`make crossings`) are harder still: OP1dB is 0.15 dBm with slow transistors and low passives at 1.71 V and 85 C, and 6.4 dBm with fast transistors at the same supply and temperature.
 
 ## PAE under 15 %
 
