@@ -5,9 +5,9 @@ jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the
 50 ohm input of an external PA. It has two gain ranges 12 dB apart, selected by
 the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage
 is a class-J array of sixteen cascode cells with capacitive harmonic
-termination. This page describes the first cut as it stands in ``circuit/``.
-It follows the planned architecture, and the section on changes lists where it
-departs from it.
+termination. This page describes the design in ``circuit/`` and the drawn
+array in ``layout/``. The section on changes lists where it departs from the
+planned architecture.
 
 Signal path
 -----------
@@ -15,13 +15,13 @@ Signal path
 ::
 
    RFIN -> jd_inmatch -> G1 -> jd_predrv -> G2 -> jd_array (16 cells) -> DRN -> jd_outmatch -> RFOUT
-           DC block,           CS + cascode,        CS gates shared,          choke + series       50 ohm
-           pi C-L-C            Rf + MIM (FB),       cells 1-4 always on,      L and C, no shunt    PA input
+           DC block,           CS + cascode,        CS gates shared,          choke, 2 f0 trap,    50 ohm
+           pi C-L-C            Rf + MIM (FB),       cells 1-4 always on,      series MIM           PA input
                                tuned load on VDDP   cells 5-16 on RANGE
                           VBP -^                    ^- VBN (Rb, 2 pF filter)  DRN -> jd_stab -> G2
    jd_bias: constant-gm core with start-up -> VBN (array replica), VBP (pre-driver replica)
    jd_rsw (in jd_array): RANGE -> two inverters from VDD -> VCAS_SW
-   VDDP: VDD through 12 ohm with 20 pF, feeds the pre-driver only
+   VDDP: VDD through a small res_high_po with 20 pF, feeds the pre-driver only
 
 Blocks and ports
 ----------------
@@ -30,49 +30,104 @@ Blocks and ports
 block          ports                                contents
 ============== ==================================== ==================================================================
 jewel_drive    RFIN RFOUT RANGE VDD VSS             instantiates jewel_drive_open with FB tied to G1 and SB to G2
-jewel_drive_   RFIN RFOUT RANGE VDD VSS G1 FB G2 SB all blocks, 100 pF of VDD decoupling, the VDDP filter, wire loads
-open
-jd_inmatch     RFIN G1 VSS                          5 pF DC block, pi section (20 fF, 6.0 nH, 0.47 pF)
-jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 192/0.15 with 17 ohm degeneration under a
-                                                    g5v0d10v5 400/0.5 cascode, 140 ohm termination to the
-                                                    decoupled VBP, 4.7 nH tuned load, 440 ohm damping,
-                                                    5 kohm feedback with a MIM to FB, 12 pF output DC block
-jd_array       G2 DRN VBN RANGE VDD VSS             16 jd_cell, Rb 3 kohm, 2 pF on VBN, gate-bus MIMs, jd_rsw
-jd_cell        G CG D VDD VSS                       nfet_01v8 36/0.3 under g5v0d10v5 150/0.5, 33 fF of C_H to VDD
+jewel_drive_   RFIN RFOUT RANGE VDD VSS G1 FB G2 SB all blocks, 100 pF of VDD decoupling, the VDDP filter, the wire
+open                                                loads between blocks
+jd_inmatch     RFIN G1 VSS                          5 pF DC block, pi section C-L-C to the pre-driver input
+jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 CS under a g5v0d10v5 cascode, tuned load to VDDP that
+                                                    resonates G2, Rf with a MIM from the drain to FB, G1 biased
+                                                    from VBP through a large res_high_po, 12 pF output DC block
+jd_array       G2 DRN VBN RANGE VDD VSS             16 jd_cell, Rb 3.3 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
+                                                    VDD, 4.1 pF on VCAS_SW), jd_rsw
+jd_cell        G CG D VDD VSS                       nfet_01v8 60/0.3 under g5v0d10v5 200/0.5, 80 fF of C_H to VDD
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
-jd_stab        DRN G2 VSS                           about 4 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    2.74 nH choke, 10.1 nH and 0.89 pF in series to RFOUT
+jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
+jd_outmatch    DRN RFOUT VDD VSS                    1.21 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
+                                                    2 f0 in series with 10 pF to RFOUT
 ind_q10        P N                                  L with series R = 2 pi 2.0 GHz L / 10
 ============== ==================================== ==================================================================
 
 RANGE high turns on all sixteen cells, and RANGE low leaves cells 1 to 4 on.
-Every CS gate stays on G2 in both ranges.
+Every CS gate stays on G2 in both ranges, so the pre-driver sees about 2.1 pF
+in either range.
 
 Output stage and class-J load
 -----------------------------
 
-Each cell idles at 0.25 mA (0.78 V on VBN). The cascode gates of cells 1 to 4
-are on VDD, and those of cells 5 to 16 on VCAS_SW. With the cells' own
-capacitance and C_H, the network is designed to present 35 + j35 ohm at 2.0 GHz
-and about -j39 ohm at 4.0 GHz. The series branch to RFOUT has no shunt element
-to VSS. A shunt capacitor there returned its current through the VSS bond wire
-and took K under 1 near 3.5 GHz.
+Each cell idles at 0.25 mA (about 0.78 V on VBN) and is half-wave rectified
+at full drive. The cascode gates of cells 1 to 4 are on VDD, and those of
+cells 5 to 16 on VCAS_SW. At the current peak the cascode leaves about 0.3 V
+for the CS device, so the CS device (60 um at L 0.3) is sized to carry the
+peak of about 5 mA a cell in triode, and the cascode (200 um at L 0.5) to
+need only about 1.2 V of Vgs at that current. The stack's knee then stays
+near 0.5 V.
 
-C_H returns to the decoupled VDD, not to VSS. At 1.89 V and a 5.7 V drain
-peak it then sees about 3.8 V, under the 5.0 V rating of cap_mim_m3_1. Each
-cell therefore has a VDD port.
+The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
+2 f0, with Ropt near 18 ohm:
+
+================= ======================== ===================================
+harmonic          target                   as built (``classj``, tt, schematic)
+================= ======================== ===================================
+f0 = 2.0 GHz      18 + j18 ohm             17.9 + j17.9 ohm
+2 f0 = 4.0 GHz    -j21.2 ohm, Re <= 1.8    3.1 - j21.1 ohm
+================= ======================== ===================================
+
+The choke resonates the drain capacitance (cells, C_H and wiring) and gives
+the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the
+series branch, so at 2 f0 the load is cut off and DRN sees the choke with the
+drain capacitance. At f0 the branch is 50 ohm with a small inductive part,
+and the drain's real part comes from 50 ohm in parallel with the losses of
+the choke and the cells. The real part at 2 f0 is set by the choke's and the
+trap's own losses (Q 10) and the cells, and stays above 0.1 Ropt (see
+``notes/failures.md``). The network loses about 2 dB, most of it in the choke,
+which carries the reactive current of the drain capacitance.
+
+The drain power near the knee limit is (VDD - Vknee)^2 / (2 Ropt). With
+Ropt = 18 ohm the stage is limited by the current of the cells rather than by
+the knee: about 37 mA of fundamental current for 9 dBm at RFOUT. C_H returns
+to the decoupled VDD, so that it sees the drain swing about VDD rather than
+about VSS (3.8 V peak at 1.89 V).
+
+Pre-driver
+----------
+
+The pre-driver is a shunt-feedback stage: a CS device under a cascode with
+its gate at VDD, a tuned load that resonates the 2.1 pF of G2 near 2 GHz, and
+Rf in series with a MIM from the drain back to G1. Rf sets the gain and the
+input resistance. G1 is biased from VBP through a large resistor, which
+neither terminates the input nor takes part in the loop. The input pi network
+transforms 50 ohm to the input resistance that the feedback sets.
+
+With shunt feedback at a conjugately matched input, the return ratio is
+T = A / (A + 2) for a bilateral Rf (A = gm RL), which stays under 1 whatever
+the input network, because a lossless network keeps the match at every node.
+A loop gain over 0 dB therefore needs an input conductance at G1 larger than
+the source's. We set the input resistance low within the S11 limit: at
+S11 = -10 dB (reflection 0.316) it may be as low as Rs / 1.92, which gives
+T = 1.92 A / (A + 2.92), at most +5.7 dB.
+
+The pre-driver must put about 1.2 V of amplitude on G2 at ss_hot before it
+compresses, and it draws about 5 mA, so that the array sets the chain's
+compression and the PAE.
 
 Bias
 ----
 
 The core is a beta multiplier whose gm follows 1/R of a res_high_po. VBN is
 the gate of a replica of one cell's CS device at a quarter of its width
-(62.5 uA). VBP is the gate of a replica of the pre-driver's CS device at 1/32
-of its width with 32 times its degeneration (187 uA). VBP is decoupled by
-5 pF in the pre-driver, so the bias resistor to G1 doubles as the input
-termination. The start-up pulls the PMOS gate of the core down only while
-the core is off.
+(62.5 uA), and VBP is the gate of a replica of the pre-driver's CS device.
+The start-up pulls the PMOS gate of the core down only while the core is off.
+
+Drawn array
+-----------
+
+``layout/jd_array.py`` draws ``jd_array`` from the kit's own device layouts
+(Magic's generators) with gdstk. The four always-on cells sit at the centre of
+a 4 x 4 grid and the twelve switched cells around them, so both groups share a
+centroid. G2 and DRN are fed symmetrically, every cell has its C_H beside it,
+and dummy devices close the rows. The sign-off of the whole driver uses the
+extracted array (capacitance only), and the other blocks stay schematics with
+estimated wire loads between blocks.
 
 Changes from the planned architecture
 -------------------------------------
@@ -84,33 +139,39 @@ Changes from the planned architecture
    (with G1, FB, G2 and SB) and ``jewel_drive``, which ties FB to G1 and SB
    to G2. SB is the G2 end of ``jd_stab``, brought out in the same way so
    that the ``stab_loop`` testbench can open the RC feedback around the array.
-4. The pre-driver runs from VDDP (12 ohm, 20 pF), and VDD decoupling is
-   100 pF, to keep the output stage's RF current on VDD out of the tuned load.
-5. The output network has no shunt element: choke, series inductor, series
-   MIM. The choke is 2.74 nH.
-6. The pre-driver is degenerated, has a 140 ohm input termination to the
-   decoupled VBP and a damping resistor, and its feedback resistor is about
-   5 kohm. It idles at about 6 mA rather than 4 mA. Its output DC block is
-   12 pF, so that it does not divide the swing with the 1.33 pF of G2.
+4. The pre-driver runs from VDDP, and VDD decoupling is 100 pF, to keep the
+   output stage's RF current on VDD out of the tuned load.
+5. Ropt is about 18 ohm rather than 35 ohm. The output network is a choke,
+   a 2 f0 trap and a series MIM, with no shunt element to VSS, because a
+   shunt capacitor returned its current through the VSS bond wire and took K
+   under 1 near 3.5 GHz.
+6. The pre-driver's output DC block is 12 pF, so that it does not divide the
+   swing with the capacitance of G2.
 7. VBN carries a 2 pF MIM, which keeps RF on G2 out of the replica diode.
 8. The output inverter of ``jd_rsw`` is built from g5v0d10v5 devices. The
    drain swing couples into VCAS_SW through the cascodes' Cgd and lifts it
    to about 2.3 V at ff_cold, over the rating of a 1.8 V device.
+9. Every resistor uses one of the kit's drawn res_high_po widths, so that
+   every block can be drawn.
 
 Budgets
 -------
 
-=========================================== ================= ====================
-quantity                                    typical           source
-=========================================== ================= ====================
-pre-driver / array idle / bias current      6 / 4 / 0.3 mA    ``quiescent``
-quiescent supply power                      16.4 mW           ``quiescent``
-S21 high range, 1.9 to 2.1 GHz              16.1 to 16.7 dB   ``sparam``
-gain step, 1.9 to 2.1 GHz                   11.86 to 12.29 dB ``sparam``
-OP1dB, high range                           7.89 dBm          ``p1db``
-PAE at OP1dB                                14.3 %            ``p1db``
-=========================================== ================= ====================
+============================================= ======================== ===============================
+quantity                                      budget                   limit it serves
+============================================= ======================== ===============================
+S21, high range, 1.9 to 2.1 GHz               at least 13.5 dB, ss_hot gain at least 12 dB
+output network loss                           2 dB                     OP1dB, PAE
+OP1dB, high range, 2.0 GHz                    9 dBm at the worst       at least 8 dBm
+                                              corner
+supply current at OP1dB, ss_hot: array,       24 + 5 + 0.4 mA          PAE at least 15 %
+pre-driver, bias
+gain step, 1.9 to 2.1 GHz                     11.65 to 12.35 dB        11.4 to 12.6 dB
+pre-driver loop phase margin, every crossing  at least 60 deg          at least 45 deg
+jd_stab loop gain, 0.1 to 6 GHz               at most -10 dB           at most -6 dB
+K and mu, 0.1 to 6 GHz                        at least 1.2             above 1
+peak stress, ff_cold, 6 dB past OP1dB         nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V
+============================================= ======================== ===============================
 
-The figures are from schematic runs of ``signoff run signoff/jewel_drive.toml``
-at the typical corner. ``README.md`` carries the worst case of every row over
-the corners.
+``README.md`` carries the worst case of every row over the corners, with the
+run that made it.
