@@ -18,7 +18,7 @@ SETTLE_PERIODS = 8
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = read_columns(os.path.join(folder, "classj.txt"), 5)
-    t, emf, rfout, drn, vss = (table[:, k] for k in range(5))
+    t, emf, rfout, drn, vsso = (table[:, k] for k in range(5))
 
     windows = settled_windows(t, emf, F0, SETTLE_PERIODS)
     pin, pout = step_powers(t, emf, rfout, F0, windows)
@@ -26,8 +26,8 @@ def main():
 
     # drain harmonics at the step nearest the compression point
     nearest = int(np.argmin(abs(pin - ip1)))
-    v1 = abs(tone_phasor(t, drn - vss, F0, *windows[nearest]))
-    v2 = abs(tone_phasor(t, drn - vss, 2 * F0, *windows[nearest]))
+    v1 = abs(tone_phasor(t, drn - vsso, F0, *windows[nearest]))
+    v2 = abs(tone_phasor(t, drn - vsso, 2 * F0, *windows[nearest]))
     print(f"v2v1 = {v2 / v1:.4f}")
     print(f"note: the coarse sweep puts OP1dB at {op1:.2f} dBm; V2/V1 is taken at {pin[nearest]:.1f} dBm in")
 

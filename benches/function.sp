@@ -10,9 +10,10 @@ jewel_drive function from power-up, 2.0 GHz at -20 dBm, RANGE high, low, high
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 xlvdd sup vdd ind_q10 l=1n
 xlvss vss 0 ind_q10 l=0.15n
+xlvsso vsso 0 ind_q10 l=0.15n
 
 * driver
-xdut rfin rfout range vdd vss jewel_drive
+xdut rfin rfout range vdd vss vsso jewel_drive
 
 * 2.0 GHz, 63.2 mV EMF from 50 ohm is -20 dBm available
 vrf rfsrc 0 dc 0 sin(0 63.2m 2g {trf})

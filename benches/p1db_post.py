@@ -13,13 +13,13 @@ from jdmeas.transient import tone_phasor  # noqa: E402
 
 F0 = 2.0e9
 SETTLE_PERIODS = 16
-COLUMNS = ["src", "rfout", "isup", "vdd", "vss", "drn", "g2", "g1", "vddp", "x1", "x16",
-           "vcas_sw", "pd_d", "pd_d1", "pd_g1c", "out_mid", "i_choke", "i_tank"]
+COLUMNS = ["src", "rfout", "isup", "vdd", "vss", "vsso", "drn", "g2", "g1", "vddp", "x1", "x16",
+           "vcas_sw", "pd_d", "pd_d1", "pd_g1c", "out_mid", "i_choke", "i_tank", "stab_mid"]
 
 # device terminals for the stress table: (name, rating in V, plus node, minus node)
 STRESS = [
-    ("cell_cs_vds", 1.95, "x1", "vss"),
-    ("cell_cs_vgs", 1.95, "g2", "vss"),
+    ("cell_cs_vds", 1.95, "x1", "vsso"),
+    ("cell_cs_vgs", 1.95, "g2", "vsso"),
     ("cell_cs_vgd", 1.95, "g2", "x1"),
     ("cell_cas_vds_on", 10.5, "drn", "x1"),
     ("cell_cas_vdg_on", 5.5, "drn", "vdd"),
@@ -28,13 +28,17 @@ STRESS = [
     ("mim_ch", 5.0, "drn", "vdd"),
     ("mim_tank", 5.0, "drn", "out_mid"),
     ("mim_out", 5.0, "out_mid", "rfout"),
+    ("mim_stab", 5.0, "stab_mid", "g2"),
+    ("mim_decoupling", 5.0, "vdd", "vsso"),
+    ("mim_vddp", 5.0, "vddp", "vsso"),
+    ("mim_vcas_sw", 5.0, "vcas_sw", "vsso"),
     ("predrv_cs_vds", 1.95, "pd_d1", "vss"),
     ("predrv_cs_vgs", 1.95, "g1", "vss"),
     ("predrv_cas_vds", 10.5, "pd_d", "pd_d1"),
     ("predrv_cas_vdg", 5.5, "pd_d", "pd_g1c"),
     ("mim_cc", 5.0, "pd_d", "g2"),
-    ("rsw_n_vds", 10.5, "vcas_sw", "vss"),
-    ("rsw_n_vdg", 5.5, "vcas_sw", "vss"),
+    ("rsw_n_vds", 10.5, "vcas_sw", "vsso"),
+    ("rsw_n_vdg", 5.5, "vcas_sw", "vsso"),
     ("rsw_p_vsd", 10.5, "vdd", "vcas_sw"),
 ]
 

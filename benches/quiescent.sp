@@ -7,9 +7,10 @@ jewel_drive quiescent supply power from power-up, high range, no RF
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 xlvdd sup vdd ind_q10 l=1n
 xlvss vss 0 ind_q10 l=0.15n
+xlvsso vsso 0 ind_q10 l=0.15n
 
 * driver, input source at 0 V
-xdut rfin rfout range vdd vss jewel_drive
+xdut rfin rfout range vdd vss vsso jewel_drive
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 rload rfout 0 50

@@ -6,9 +6,10 @@ jewel_drive S-parameters, both ranges, idle and raised array bias
 vsup sup 0 {vdd}
 xlvdd sup vdd ind_q10 l=1n
 xlvss vss 0 ind_q10 l={lvss}
+xlvsso vsso 0 ind_q10 l={lvss}
 
 * driver, RANGE from a 50 ohm source
-xdut rfin rfout range vdd vss jewel_drive
+xdut rfin rfout range vdd vss vsso jewel_drive
 vrange rangesrc 0 {vdd*rng}
 rrange rangesrc range 50
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

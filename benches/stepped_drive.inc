@@ -9,9 +9,10 @@
 vsup sup 0 {vdd}
 xlvdd sup vdd ind_q10 l=1n
 xlvss vss 0 ind_q10 l=0.15n
+xlvsso vsso 0 ind_q10 l=0.15n
 
 * driver in the high range, RANGE from a 50 ohm source
-xdut rfin rfout range vdd vss jewel_drive
+xdut rfin rfout range vdd vss vsso jewel_drive
 vrange rangesrc 0 {vdd}
 rrange rangesrc range 50
 rload rfout 0 50

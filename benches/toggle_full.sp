@@ -7,9 +7,10 @@ jewel_drive RANGE toggled at full drive: supply dip and cascode stress
 vsup sup 0 {vdd}
 xlvdd sup vdd ind_q10 l=1n
 xlvss vss 0 ind_q10 l=0.15n
+xlvsso vsso 0 ind_q10 l=0.15n
 
 * driver at full drive, RANGE high, low from 60 ns, high again from 120 ns
-xdut rfin rfout range vdd vss jewel_drive
+xdut rfin rfout range vdd vss vsso jewel_drive
 vrange rangesrc 0 pwl(0 {vdd} 60n {vdd} 61n 0 120n 0 121n {vdd})
 rrange rangesrc range 50
 rload rfout 0 50
@@ -18,9 +19,9 @@ rsrc src rfin 50
 
 .control
 set num_threads=1
-save v(vdd) v(vss) v(rfout) v(xdut.xo.drn) v(xdut.xo.xarr.vcas_sw)
+save v(vdd) v(vsso) v(rfout) v(xdut.xo.drn) v(xdut.xo.xarr.vcas_sw)
 tran 5p 180n 0 10p
-let vsupply = v(vdd) - v(vss)
+let vsupply = v(vdd) - v(vsso)
 let vdg_switched = v(xdut.xo.drn) - v(xdut.xo.xarr.vcas_sw)
 let vdg_on = v(xdut.xo.drn) - v(vdd)
 meas tran vdd_before avg vsupply from=40n to=58n

@@ -21,7 +21,9 @@ Signal path
                           VBP -^                    ^- VBN (Rb, 2 pF filter)  DRN -> jd_stab -> G2
    jd_bias: constant-gm core with start-up -> VBN (array replica), VBP (pre-driver replica)
    jd_rsw (in jd_array): RANGE -> two inverters from VDD -> VCAS_SW
-   VDDP: VDD through a small res_high_po with 20 pF, feeds the pre-driver only
+   VDDP: VDD through a small res_high_po with 20 pF to VSSO, feeds the pre-driver only
+   VSS: ground of jd_inmatch, jd_predrv and jd_bias; VSSO: ground of jd_array, jd_stab,
+   jd_outmatch and the decoupling; each on its own bond wire
 
 Blocks and ports
 ----------------
@@ -29,9 +31,9 @@ Blocks and ports
 ============== ==================================== ==================================================================
 block          ports                                contents
 ============== ==================================== ==================================================================
-jewel_drive    RFIN RFOUT RANGE VDD VSS             instantiates jewel_drive_open with FB tied to G1 and SB to G2
-jewel_drive_   RFIN RFOUT RANGE VDD VSS G1 FB G2 SB all blocks, 100 pF of VDD decoupling, the VDDP filter, the wire
-open                                                loads between blocks
+jewel_drive    RFIN RFOUT RANGE VDD VSS VSSO        instantiates jewel_drive_open with FB tied to G1 and SB to G2
+jewel_drive_   RFIN RFOUT RANGE VDD VSS VSSO G1 FB  all blocks, 100 pF of VDD decoupling to VSSO, the VDDP filter,
+open           G2 SB                                the wire loads between blocks
 jd_inmatch     RFIN G1 VSS                          5 pF DC block, pi section C-L-C to the pre-driver input
 jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 CS under a g5v0d10v5 cascode, tuned load to VDDP that
                                                     resonates G2, Rf with a MIM from the drain to FB, G1 biased
@@ -110,6 +112,19 @@ The pre-driver must put about 1.2 V of amplitude on G2 at ss_hot before it
 compresses, and it draws about 5 mA, so that the array sets the chain's
 compression and the PAE.
 
+Grounds
+-------
+
+The driver has two ground pins, each with its own bond wire of at most
+0.15 nH. VSSO carries the array's current: the array, jd_stab, the output
+network's return and the VDD and VDDP decoupling sit on it. VSS is the
+reference of the input: the input match, the pre-driver and the bias sit on
+it. On one shared bond the array's current moved the pre-driver's source
+against RFIN, a reverse path around the whole driver that took K to 0.63 at
+ss_cold with the raised bias. VDDP is decoupled to VSSO, so the pre-driver's
+tank, and with it G2, moves with the array's sources, and the VSSO bond does
+not degenerate the array (with VDDP on VSS the step fell to 10.6 dB).
+
 Bias
 ----
 
@@ -153,6 +168,7 @@ Changes from the planned architecture
    to about 2.3 V at ff_cold, over the rating of a 1.8 V device.
 9. Every resistor uses one of the kit's drawn res_high_po widths, so that
    every block can be drawn.
+10. The driver has a second ground pin, VSSO, for the output stage.
 
 Budgets
 -------
