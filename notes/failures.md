@@ -97,3 +97,7 @@ At the default reltol the G2 bias moved by up to 8 mV under RF with the time ste
 ## Range switch overstressed
 
 In the high range the drain swing couples into VCAS_SW through the cascodes' Cgd. `p1db` showed VCAS_SW at 2.13 V at typical and 2.38 V at ff_cold, over the rating of the 1.8 V devices of the output inverter. Fix: that inverter is now built from g5v0d10v5 devices. Its edges are slower, and settle_ns in `function` rose from about 5 ns to 13 to 32 ns.
+
+## K under 1 in band with the raised bias, after the stronger cells
+
+With the 60 um cells, K with the raised bias fell to 0.83 at tt, 0.63 at ss_cold and 0.67 at ff_cold, all near 2.2 GHz in the high range (`sparam`, schematic). The raised bias lifts S21 to 26 dB, and S12 was -33 dB. With the VSS bond shortened to 0.01 nH, K rose to 13 or more, so the reverse path was again the shared bond: the array's current moved the pre-driver's source against RFIN. Stronger RC feedback in `jd_stab` (4.3 down to 2 kohm) moved K only from 0.63 to 0.69. A separate ground pin for the output stage (VSSO) with the pre-driver's VDDP decoupling still on VSS removed the path (K above 1.7) but degenerated the array, whose G2 drive was then referenced to the other ground, and the step fell to about 10.6 dB. Fix: VSSO for the array, jd_stab, the output network and the VDD and VDDP decoupling, VSS for the input match, the pre-driver and the bias, each on its own 0.15 nH bond. K is then above 30 at ss_hot, ss_cold and ff_cold with the old pre-driver.
