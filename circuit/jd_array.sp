@@ -2,19 +2,26 @@
 .subckt jd_array G2 DRN VBN RANGE VDD VSS
 
 * gate bias, 3.3 kohm into 1.33 pF of G2, about 4.4 ns
-xrb VBN G2 VSS sky130_fd_pr__res_high_po w=1 l=9
+* Drawn at 1.41 um, a width that the kit's generator draws; l gives
+* the same 3.23 kohm at tt as the first 1 x 9 um.
+xrb VBN G2 VSS sky130_fd_pr__res_high_po w=1.41 l=13.14
 
 * VBN filter, 2 pF
 * It keeps the RF on G2 out of the replica diode, whose rectified current
-* otherwise pulled G2 down by 70 mV at full drive.
-xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* otherwise pulled G2 down by 70 mV at full drive. Two MIMs of 1 pF,
+* since none may be drawn over 30 um.
+xcbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xcbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 
 * range switch
 xrsw RANGE VCAS_SW VDD VSS jd_rsw
 
 * cascode gate bus MIMs, 0.8 and 4.1 pF
+* The 4.1 pF is three equal MIMs, since none may be drawn over 30 um.
 xcon VDD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcsw VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcsw1 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
+xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
+xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
 
 * cells 1 to 4, always on
 xc1 G2 VDD DRN VDD VSS jd_cell
