@@ -38,7 +38,7 @@ THIN_TO_THICK = 1.02
 # other metal 3 stays this far from a MIM's capm (capm.2b_a)
 MIM_KEEPOUT = 1.35
 # via rows on each source and drain strip, from its contacted end
-REACH_CAS = 2.6
+REACH_CAS = 1.5
 REACH_CS = 1.9
 
 # widths of the current paths
@@ -338,8 +338,8 @@ def draw_unit(library, cs, cas, ch):
     # near VSS, and it took 0.3 dB off the gain step in the low range only.
     ring = [r for r in cas.li if r[2] - r[0] > 5 and r[3] < cas.diff[1]][0]
     pads_low = min(r[1] for r in cas.li if r[1] > cas.diff[3] and r[2] - r[0] < 1.0)
-    for gate in cas.gates:
-        middle = cas_x + (gate[0] + gate[2]) / 2
+    for index, gate in enumerate(sorted(cas.gates)):
+        middle = cas_x + (gate[0] + gate[2]) / 2 + (0.055 if index % 2 == 0 else -0.055)
         sheet.shape(LI, middle - 0.085, cas_y + ring[3], middle + 0.085, cas_y + pads_low - 0.17)
 
     # x bus above the cascode, collecting its sources and the CS drains
