@@ -17,7 +17,7 @@ ALWAYS_ON = [(1, 1), (1, 2), (2, 1), (2, 2)]
 
 # generator keys beside the sizes
 OPTIONS = {
-    "xcs": {"viagt": 100, "viasrc": "+50", "viadrn": "-50"},
+    "xcs": {"viagt": 100},
     "xcas": {"viagr": 100, "viasrc": "+50", "viadrn": "-50", "botc": 0},
 }
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -344,7 +344,7 @@ def draw_unit(library, cs, cas, ch):
 
     # x bus above the cascode, collecting its sources and the CS drains
     xs = [cas_x + center(strip)[0] for strip in cas.strips]
-    f.x_bus = (xs[0] - STRIP / 2, cas_top + 0.12, xs[-1] + STRIP / 2, cas_top + 1.12)
+    f.x_bus = (xs[0] - STRIP / 2, cas_top - 0.3, xs[-1] + STRIP / 2, cas_top + 0.5)
     sheet.rect(2, *f.x_bus)
     for index in range(len(cas.strips)):
         source = index % 2 == 0
@@ -507,6 +507,9 @@ def draw_array(sheet, unit, dummy, f):
         sheet.cuts(3, f.vcas_spine[0], vcas - LINE / 2, f.vcas_spine[1], vcas + LINE / 2)
         f.vdd_lines.append(vdd)
         f.vcas_lines.append(vcas)
+    x_label = center(f.x_bus)
+    sheet.label(2, "xc1/x", *Slot(f, 1, 1).at(*x_label))
+    sheet.label(2, "xc16/x", *Slot(f, 0, 0).at(*x_label))
     for row in range(4):
         for column in range(4):
             slot = Slot(f, row, column)
