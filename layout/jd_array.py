@@ -16,6 +16,10 @@ CIRCUITS = ["jd_cell.sp", "jd_array.sp", "jd_rsw.sp"]
 ALWAYS_ON = [(1, 1), (1, 2), (2, 1), (2, 2)]
 
 # generator keys beside the sizes
+# The cascode's contacts cover half of each strip, sources at the top and
+# drains at the bottom, so that their metal does not run side by side. Its
+# gate is contacted at the top only, to leave the bottom of the ring free for
+# the li shields.
 OPTIONS = {
     "xcs": {"viagt": 100},
     "xcas": {"viagr": 100, "viasrc": "+50", "viadrn": "-50", "botc": 0},
@@ -331,11 +335,12 @@ def draw_unit(library, cs, cas, ch):
     cas_y = BUS + 0.2 - cas.box[1]
     sheet.place(cas, cas_x, cas_y)
     cas_top = cas_y + cas.box[3]
+    f.cas_middle = cas_y + center(cas.box)[1]
 
-    # VSS shields between source and drain contacts, on li over each gate
-    # The contact bars face each other across every gate. In an off cell that
-    # coupling is a load on DRN from the cascode's source, which the CS holds
-    # near VSS, and it took 0.3 dB off the gain step in the low range only.
+    # VSS shields on li over each gate, nearer the drain
+    # Without them the source and drain contacts coupled 11.7 fF a cell. In an
+    # off cell the CS holds the source near VSS, so that coupling loads DRN in
+    # the low range only, and it took about 0.3 dB off the gain step.
     ring = [r for r in cas.li if r[2] - r[0] > 5 and r[3] < cas.diff[1]][0]
     pads_low = min(r[1] for r in cas.li if r[1] > cas.diff[3] and r[2] - r[0] < 1.0)
     for index, gate in enumerate(sorted(cas.gates)):
@@ -420,7 +425,7 @@ def draw_unit(library, cs, cas, ch):
 
     f.width = snap(max(f.x_bus[2], vss_strap[1]) + 1.5 + TRUNK / 2)
     f.bus_end = f.width - TRUNK / 2 - MET5_SPACE
-    f.cs_y, f.cas_y, f.cas_x = cs_y, cas_y, cas_x
+    f.cs_y = cs_y
     return cell, f
 
 
@@ -443,7 +448,7 @@ def draw_dummy(library, cs, cas, f):
     cell = library.new_cell("jd_dummy")
     sheet = Sheet(cell)
     x = 1.5 - min(cs.box[0], cas.box[0])
-    cas_y = f.cas_y + f.cas_center - center(cas.box)[1]
+    cas_y = f.cas_middle - center(cas.box)[1]
     sheet.place(cs, x, f.cs_y)
     sheet.place(cas, x, cas_y)
     f.dummy_width = snap(x + max(cs.box[2], cas.box[2]) + 1.0)
@@ -496,7 +501,6 @@ def draw_array(sheet, unit, dummy, f):
     f.bottom = -2 * h - RAIL
 
     # cascode gate lines; each cell taps the VDD line or the VCAS_SW line
-    f.vdd_lines, f.vcas_lines = [], []
     for row in range(4):
         slot = Slot(f, row, 1)
         vdd = slot.at(0, f.vdd_y)[1]
@@ -505,11 +509,6 @@ def draw_array(sheet, unit, dummy, f):
         sheet.cuts(3, f.vdd_spine[0], vdd - LINE / 2, f.vdd_spine[1], vdd + LINE / 2)
         sheet.rect(3, -2 * w + 0.5, vcas - LINE / 2, f.vcas_spine[1], vcas + LINE / 2)
         sheet.cuts(3, f.vcas_spine[0], vcas - LINE / 2, f.vcas_spine[1], vcas + LINE / 2)
-        f.vdd_lines.append(vdd)
-        f.vcas_lines.append(vcas)
-    x_label = center(f.x_bus)
-    sheet.label(2, "xc1/x", *Slot(f, 1, 1).at(*x_label))
-    sheet.label(2, "xc16/x", *Slot(f, 0, 0).at(*x_label))
     for row in range(4):
         for column in range(4):
             slot = Slot(f, row, column)
@@ -517,6 +516,12 @@ def draw_array(sheet, unit, dummy, f):
             pad = slot.rect(f.cg_pad[0], line - 0.25, f.cg_pad[1], line + 0.25)
             sheet.stack(1, 2, *pad)
             sheet.cuts(2, *pad)
+
+    # x nets of cells 1 and 16 under their schematic names, for the benches
+    # that probe them
+    x_label = center(f.x_bus)
+    sheet.label(2, "xc1/x", *Slot(f, 1, 1).at(*x_label))
+    sheet.label(2, "xc16/x", *Slot(f, 0, 0).at(*x_label))
 
     # VSS and G2 lines along the top edges, with VSS on metal 4 over G2
     for y in (-2 * h, 0, 2 * h):
@@ -743,7 +748,6 @@ def main():
     rb = Res(cells["jd_xrb"])
 
     unit, frame = draw_unit(library, mos["xcs"], mos["xcas"], mim["xch"])
-    frame.cas_center = center(mos["xcas"].box)[1]
     dummy = draw_dummy(library, mos["xcs_dummy"], mos["xcas_dummy"], frame)
     sheet = Sheet(library.new_cell("jd_array"))
     draw_array(sheet, unit, dummy, frame)
