@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/jewel_drive.toml
+ARRAY_CONFIG := signoff/jd_array.toml
 LONG := runs/long.toml
 BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop
 TYPICAL := build/typical
 
-.PHONY: all deps typical test pytest signoff pending tables mismatch300 ground_sweep toggle_full runs
+.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full runs
 
 all: typical
 
@@ -18,7 +19,7 @@ build/.deps: requirements.txt
 
 # every bench at the typical corner, then the table of rows
 # A missed row still fails the target, after the table is printed.
-typical: deps
+typical: deps layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(TYPICAL); \
 	status=$$?; cat $(TYPICAL)/spec/table.md; exit $$status
 
@@ -27,8 +28,14 @@ test: deps pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# jd_array from the kit's device generators, into build/layout/jd_array.gds
+# Every signoff command on either configuration reads it.
+layout: deps
+	$(PYTHON) layout/jd_array.py
+
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 pending:
 	@echo "signoff/pending (open items, still run and printed):"
@@ -40,20 +47,20 @@ include mk/crossings.mk
 # long runs, recorded under runs/
 runs: mismatch300 ground_sweep toggle_full
 
-mismatch300: deps
+mismatch300: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) sparam --corner tt --samples 300 --out build/runs/mismatch300 > build/runs-mismatch300.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-mismatch300.log
 	mkdir -p runs/mismatch300
 	cp build/runs-mismatch300.log runs/mismatch300/sim.log
 	cp build/runs/mismatch300/spec/table.md runs/mismatch300/table.md
 
-ground_sweep: deps
+ground_sweep: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvss=0.15n,0.5n,1n --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log
 
-toggle_full: deps
+toggle_full: deps layout
 	mkdir -p build
 	signoff sim $(LONG) toggle_full --corner ss_cold --out build/runs/toggle_full > build/runs-toggle_full.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-toggle_full.log
 	mkdir -p runs/toggle_full

@@ -534,7 +534,7 @@ def draw_array(sheet, unit, dummy, f):
     for x0, x1 in f.vss_spines:
         sheet.stack(1, 2, x0, f.bottom, x1, f.top)
     sheet.rect(4, f.g2_spine[0], -2 * h - 0.3, f.g2_spine[1], 2 * h + 0.3)
-    sheet.label(2, "VSS", sum(f.vss_spines[0]) / 2, f.bottom + 1)
+    sheet.label(2, "VSS", sum(f.vss_spines[0]) / 2, f.top - 1)
 
     # DRN: a bus in each row channel, fed at the column channels by an H of
     # metal 5 whose trunk leaves the centre upward

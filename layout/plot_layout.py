@@ -36,6 +36,8 @@ def main():
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolor=color, edgecolor="none", alpha=alpha))
     for label in top.labels:
+        if "/" in label.text:
+            continue
         axes.annotate(label.text, label.origin, fontsize=8, weight="bold",
                       bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "black", "lw": 0.5})
     (x0, y0), (x1, y1) = top.bounding_box()
