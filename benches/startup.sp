@@ -16,9 +16,10 @@ xlvss VSS 0 ind_q10 l=0.15n
 xbias VBN VBP VDD VSS jd_bias
 
 * array G2 bus: VBN filter MIM, Rb, gate capacitance
-xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xrg2 VBN g2 VSS sky130_fd_pr__res_high_po w=1 l=9
-xcg2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+xcbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xcbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xrg2 VBN g2 VSS sky130_fd_pr__res_high_po w=1.41 l=13.14
+xcg2 g2 VSS sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 
 * pre-driver gate: VBP decoupling MIM, input termination, gate and match capacitance
 xcvbp VBP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50

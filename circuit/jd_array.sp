@@ -24,22 +24,22 @@ xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
 xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
 
 * cells 1 to 4, always on
-xc1 G2 VDD DRN VDD VSS jd_cell
-xc2 G2 VDD DRN VDD VSS jd_cell
-xc3 G2 VDD DRN VDD VSS jd_cell
-xc4 G2 VDD DRN VDD VSS jd_cell
+xc1 G2 VDD DRN xc1_x VDD VSS jd_cell
+xc2 G2 VDD DRN xc2_x VDD VSS jd_cell
+xc3 G2 VDD DRN xc3_x VDD VSS jd_cell
+xc4 G2 VDD DRN xc4_x VDD VSS jd_cell
 
 * cells 5 to 16, on with RANGE
-xc5 G2 VCAS_SW DRN VDD VSS jd_cell
-xc6 G2 VCAS_SW DRN VDD VSS jd_cell
-xc7 G2 VCAS_SW DRN VDD VSS jd_cell
-xc8 G2 VCAS_SW DRN VDD VSS jd_cell
-xc9 G2 VCAS_SW DRN VDD VSS jd_cell
-xc10 G2 VCAS_SW DRN VDD VSS jd_cell
-xc11 G2 VCAS_SW DRN VDD VSS jd_cell
-xc12 G2 VCAS_SW DRN VDD VSS jd_cell
-xc13 G2 VCAS_SW DRN VDD VSS jd_cell
-xc14 G2 VCAS_SW DRN VDD VSS jd_cell
-xc15 G2 VCAS_SW DRN VDD VSS jd_cell
-xc16 G2 VCAS_SW DRN VDD VSS jd_cell
+xc5 G2 VCAS_SW DRN xc5_x VDD VSS jd_cell
+xc6 G2 VCAS_SW DRN xc6_x VDD VSS jd_cell
+xc7 G2 VCAS_SW DRN xc7_x VDD VSS jd_cell
+xc8 G2 VCAS_SW DRN xc8_x VDD VSS jd_cell
+xc9 G2 VCAS_SW DRN xc9_x VDD VSS jd_cell
+xc10 G2 VCAS_SW DRN xc10_x VDD VSS jd_cell
+xc11 G2 VCAS_SW DRN xc11_x VDD VSS jd_cell
+xc12 G2 VCAS_SW DRN xc12_x VDD VSS jd_cell
+xc13 G2 VCAS_SW DRN xc13_x VDD VSS jd_cell
+xc14 G2 VCAS_SW DRN xc14_x VDD VSS jd_cell
+xc15 G2 VCAS_SW DRN xc15_x VDD VSS jd_cell
+xc16 G2 VCAS_SW DRN xc16_x VDD VSS jd_cell
 .ends jd_array

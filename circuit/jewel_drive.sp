@@ -41,12 +41,14 @@ xrfilt VDD VDDP VSS sky130_fd_pr__res_high_po w=50 l=0.5
 xdecp1 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdecp2 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* estimated wire loads
+* estimated wire loads between blocks
+* The drawn array's own wiring comes from its extraction, so G2 and DRN carry
+* only the runs to the pre-driver and to the output network's pads.
 cw_g1 G1 VSS 15f
-cw_g2 G2 VSS 40f
-cw_drn DRN VSSO 60f
+cw_g2 G2 VSS 15f
+cw_drn DRN VSSO 20f
 cw_vbn VBN VSS 10f
 cw_vbp VBP VSS 10f
 cw_rfin RFIN VSS 20f
-cw_rfout RFOUT VSS 20f
+cw_rfout RFOUT VSSO 20f
 .ends jewel_drive_open

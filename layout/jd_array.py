@@ -520,8 +520,8 @@ def draw_array(sheet, unit, dummy, f):
     # x nets of cells 1 and 16 under their schematic names, for the benches
     # that probe them
     x_label = center(f.x_bus)
-    sheet.label(2, "xc1/x", *Slot(f, 1, 1).at(*x_label))
-    sheet.label(2, "xc16/x", *Slot(f, 0, 0).at(*x_label))
+    sheet.label(2, "xc1_x", *Slot(f, 1, 1).at(*x_label))
+    sheet.label(2, "xc16_x", *Slot(f, 0, 0).at(*x_label))
 
     # VSS and G2 lines along the top edges, with VSS on metal 4 over G2
     for y in (-2 * h, 0, 2 * h):
