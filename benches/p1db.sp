@@ -7,12 +7,12 @@ set num_threads=1
 set wr_singlescale
 save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1.x) v(xdut.xo.xarr.xc16.x) v(xdut.xo.xarr.vcas_sw)
-+ v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.g1c) v(xdut.xo.xout.mid)
++ v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i]
 tran 5p 360n 0 10p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1.x) v(xdut.xo.xarr.xc16.x) v(xdut.xo.xarr.vcas_sw)
-+ v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.g1c) v(xdut.xo.xout.mid)
++ v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i]
 .endc
 .end

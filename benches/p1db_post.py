@@ -14,7 +14,7 @@ from jdmeas.transient import tone_phasor  # noqa: E402
 F0 = 2.0e9
 SETTLE_PERIODS = 16
 COLUMNS = ["src", "rfout", "isup", "vdd", "vss", "drn", "g2", "g1", "vddp", "x1", "x16",
-           "vcas_sw", "pd_d", "pd_d1", "pd_g1c", "out_mid", "i_choke", "i_tank"]
+           "vcas_sw", "pd_d", "pd_d1", "pd_gcas", "out_mid", "i_choke", "i_tank"]
 
 # device terminals for the stress table: (name, rating in V, plus node, minus node)
 STRESS = [
@@ -30,9 +30,12 @@ STRESS = [
     ("mim_out", 5.0, "out_mid", "rfout"),
     ("predrv_cs_vds", 1.95, "pd_d1", "vss"),
     ("predrv_cs_vgs", 1.95, "g1", "vss"),
+    ("predrv_cs_vgd", 1.95, "g1", "pd_d1"),
     ("predrv_cas_vds", 10.5, "pd_d", "pd_d1"),
-    ("predrv_cas_vdg", 5.5, "pd_d", "pd_g1c"),
+    ("predrv_cas_vdg", 5.5, "pd_d", "pd_gcas"),
+    ("predrv_cas_vgs", 5.5, "pd_gcas", "pd_d1"),
     ("mim_cc", 5.0, "pd_d", "g2"),
+    ("mim_cf", 5.0, "pd_d", "g1"),
     ("rsw_n_vds", 10.5, "vcas_sw", "vss"),
     ("rsw_n_vdg", 5.5, "vcas_sw", "vss"),
     ("rsw_p_vsd", 10.5, "vdd", "vcas_sw"),

@@ -3,11 +3,14 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from jdmeas.loop import gain_margins, peak_gain, tian_loop_gain, unity_crossings  # noqa: E402
 from jdmeas.spice import read_probe_runs  # noqa: E402
 
 SWEEP_HZ = (10e6, 20e9)
+BAND_HZ = (1.9e9, 2.1e9)
 RANGES = {"hi": "high range", "lo": "low range"}
 
 
@@ -23,6 +26,12 @@ def main():
 
         peak_db, peak_hz = peak_gain(freqs, loop)
         print(f"t_peak_db = {peak_db:.4f}")
+
+        # least |T| over the band, at the sweep points inside it
+        band = (freqs >= BAND_HZ[0]) & (freqs <= BAND_HZ[1])
+        if not np.any(band):
+            raise ValueError("no sweep point lies in the 1.9 to 2.1 GHz band")
+        print(f"t_band_min_db = {20 * np.log10(np.min(np.abs(loop[band]))):.4f}")
 
         # phase margin at each unity crossing
         crossings = unity_crossings(freqs, loop)

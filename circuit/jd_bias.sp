@@ -13,10 +13,8 @@ xp3 VBN pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 p
 xn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a quarter of one 60 um array device
 
 * pre-driver replica
-xp4 VBP pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ six core units, 187 uA
-xn4 VBP VBP n4src VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/32 of the 192 um pre-driver device
-
-xr4 n4src VSS VSS sky130_fd_pr__res_high_po w=2 l=2 $ 31 times the pre-driver's 17 ohm degeneration
+xp4 VBP pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ four core units, 124 uA
+xn4 VBP VBP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/48 of the 384 um pre-driver device, same 4 um fingers
 
 * start-up
 xs1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA once the core runs

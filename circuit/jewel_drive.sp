@@ -27,12 +27,28 @@ xdec6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec8 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
-* pre-driver supply filter, 12 ohm and 20 pF
+* pre-driver supply filter, 12.6 ohm and 20 pF
 * The output stage's RF current on VDD reached the tuned load and added
 * about 1 dB to the high range only, which widened the gain step.
-xrfilt VDD VDDP VSS sky130_fd_pr__res_high_po w=50 l=0.5
-xdecp1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdecp2 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xrfilt1 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt2 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt3 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt4 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt5 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt6 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt7 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrfilt8 VDD VDDP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xdecp1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp2 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp3 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp4 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp5 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp6 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp7 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp8 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp9 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp10 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp11 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads
 cw_g1 G1 VSS 15f
