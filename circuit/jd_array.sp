@@ -16,12 +16,23 @@ xcbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 * range switch
 xrsw RANGE VCAS_SW VDD VSS jd_rsw
 
-* cascode gate bus MIMs, 0.8 and 4.1 pF
-* The 4.1 pF is three equal MIMs, since none may be drawn over 30 um.
+* cascode gate bus MIMs, 0.8 pF on VDD and 22 pF on VCAS_SW
+* The switched cascodes' gates must sit at RF ground like those on VDD. With
+* 4.1 pF, VCAS_SW swung 0.46 V at full drive and the twelve switched cells
+* gave 1.1 dB less power at ss_hot and a narrower step.
 xcon VDD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcsw1 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
-xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
-xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
+xcsw1 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw4 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw5 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw6 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw7 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw8 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw9 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw10 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw11 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw12 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cells 1 to 4, always on
 xc1 G2 VDD DRN xc1_x VDD VSS jd_cell

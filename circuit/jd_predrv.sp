@@ -22,15 +22,8 @@ xm2 D gcas d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100
 xrcg VDD gcas VSS sky130_fd_pr__res_high_po w=1.41 l=3
 xcg1 gcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* tuned load
-xl1 VDD D ind_q10 l=3.56n
-
-* trap near 4.4 GHz
-* The array's gain with raised bias peaks near 2.8 GHz, and with the VSS bond
-* wire that peak took K under 1. Below its notch the trap adds about
-* 0.37 pF to D at 2 GHz, which xl1 resonates.
-xlt2 D t2 ind_q10 l=4.51n
-xct2 t2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* tuned load, resonates G2 and the cascode drain near 2 GHz
+xl1 VDD D ind_q10 l=4.0n
 
 * feedback, 325 ohm in series with 3.6 pF
 xrf1 D rfmid VSS sky130_fd_pr__res_high_po w=1.41 l=1.61
