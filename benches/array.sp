@@ -31,7 +31,17 @@ rdrive drive gsrc 50
 xblock gsrc g2 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 
 xbias vbn vbp vdd vss jd_bias
-xdut g2 drn vbn range vdd vss jd_array
+xdut g2 drn vbn range vcas_sw vdd vss jd_array
+xcsw1 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw2 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw3 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw4 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw5 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw6 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw7 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw8 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw9 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 xout drn rfout vdd vss jd_outmatch
 rload rfout 0 50
 

@@ -1,7 +1,9 @@
 * jd_array: sixteen output cells, gate bias and range switch
-.subckt jd_array G2 DRN VBN RANGE VDD VSS
+* Ports G2 DRN VBN RANGE VCAS_SW VDD VSS. VCAS_SW was added to the planned list
+* for its outside decoupling.
+.subckt jd_array G2 DRN VBN RANGE VCAS_SW VDD VSS
 
-* gate bias, 3.3 kohm into 1.33 pF of G2, about 4.4 ns
+* gate bias, 3.2 kohm into about 2.4 pF of G2, about 8 ns
 * Drawn at 1.41 um, a width that the kit's generator draws; l gives
 * the same 3.23 kohm at tt as the first 1 x 9 um.
 xrb VBN G2 VSS sky130_fd_pr__res_high_po w=1.41 l=13.14
@@ -16,23 +18,14 @@ xcbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 * range switch
 xrsw RANGE VCAS_SW VDD VSS jd_rsw
 
-* cascode gate bus MIMs, 0.8 pF on VDD and 22 pF on VCAS_SW
-* The switched cascodes' gates must sit at RF ground like those on VDD. With
-* 4.1 pF, VCAS_SW swung 0.46 V at full drive and the twelve switched cells
-* gave 1.1 dB less power at ss_hot and a narrower step.
+* cascode gate bus MIMs, 0.8 pF on VDD and 4.1 pF on VCAS_SW
+* The 4.1 pF is three equal MIMs, since none may be drawn over 30 um. VCAS_SW
+* is a port because it needs about 20 pF in all to hold the switched cascodes'
+* gates at RF ground, and the rest sits outside the array.
 xcon VDD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcsw1 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw4 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw5 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw6 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw7 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw8 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw9 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw10 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw11 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcsw12 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw1 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
+xcsw2 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
+xcsw3 VCAS_SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=22.38
 
 * cells 1 to 4, always on
 xc1 G2 VDD DRN xc1_x VDD VSS jd_cell

@@ -18,7 +18,7 @@ xo RFIN RFOUT RANGE VDD VSS VSSO G1 G1 G2 G2 jewel_drive_open
 * chain
 xin RFIN G1 VSS jd_inmatch
 xpd G1 FB G2 VBP VDDP VSS jd_predrv
-xarr G2 DRN VBN RANGE VDD VSSO jd_array
+xarr G2 DRN VBN RANGE VCAS_SW VDD VSSO jd_array
 xstab DRN SB VSSO jd_stab
 xout DRN RFOUT VDD VSSO jd_outmatch
 xbias VBN VBP VDD VSS jd_bias
@@ -33,6 +33,19 @@ xdec5 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec6 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec7 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec8 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+
+* VCAS_SW decoupling, 16 pF beside the array's own 4.1 pF
+* With 4.1 pF alone, VCAS_SW swung 0.46 V at full drive, and the twelve
+* switched cells gave 1.1 dB less power at ss_hot and a narrower step.
+xcsw1 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw2 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw3 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw4 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw5 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw6 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw7 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw8 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsw9 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * pre-driver supply filter, 12.6 ohm and 20 pF
 * The output stage's RF current on VDD reached the tuned load and added

@@ -725,6 +725,7 @@ def draw_right(sheet, f, mos, mim):
     drop = draw_rsw(sheet, f, mos, f.vcas_spine[1] + 2.0, f.bottom + 1.0, vss)
     sheet.rect(4, f.vdd_spine[0], f.vdd_bottom - 0.5, drop[1], f.vdd_bottom + 0.5)
     sheet.rect(4, f.vcas_spine[0], f.bottom - 1.0, f.vcas_spine[1], f.top)
+    sheet.label(4, "VCAS_SW", sum(f.vcas_spine) / 2, f.top - 1.0)
 
 
 def main():
