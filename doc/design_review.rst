@@ -8,7 +8,12 @@ plan. N1 and N2 come from a second reading of the same plan, in which nothing
 was simulated. N3 to N6 come from a reading of the architecture as built
 (``doc/architecture.rst``) against the specification, by a reader given only
 those two documents, who worked the cases by arithmetic and simulated nothing.
-The results in the last column are from simulation.
+V1 to V5 come from a reading of the architecture for the stronger output
+stage (``doc/architecture.rst`` with Ropt near 18 ohm, the 2 f0 trap and the
+shunt-feedback pre-driver) against the specification, by a reader given only
+those two documents, who worked each case at the worst corner with its own
+small ngspice decks on the kit and by hand. The results in the last column are
+from simulation.
 
 Each row names the test or run that covers it and what that run gave. Runs
 are schematic runs of ``signoff/jewel_drive.toml`` (``signoff run``, or
@@ -205,3 +210,75 @@ Review of the architecture as built
        -10.9 dB (ss_cold, high range, raised bias, 1.98 GHz) against the
        -6 dB row. ``make crossings``: at most -9.8 dB, with fast transistors
        and high passives.
+
+Review of the stronger output stage
+-----------------------------------
+
+The reader's decks used ideal supplies, no bond wires and a pre-driver of its
+own sizing, since the plan gave none. It did not check K, mu, the pre-driver's
+phase margin, start-up, S11, mismatch, the layout or the package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and its result
+   * - V1
+     - critical
+     - VCAS_SW is not at RF ground. At ss, 85 C, 1.71 V with G2 at 1.0 V,
+       the 4.1 pF bus swung 1.46 to 1.92 V with its low point at the current
+       peak, a switched cell gave 3.87 mA of fundamental current against
+       4.79 mA for a cell on VDD, and the array gave 10.6 dBm against
+       12.5 dBm with an ideal bus. The step fell to 11.22 dB at 2.1 GHz with
+       a 150 ohm source.
+     - VCAS_SW is a port of ``jd_array`` with 16 pF of MIM beside the array
+       on VSSO, about 20 pF in all.
+     - Scratch bench of the array alone at ss_hot (schematic): 11.6 dBm at
+       1.18 V on G2 with 4.1 pF, 12.6 dBm with 20 pF more. ``p1db`` on the
+       extracted array after the fix: OP1dB at least 10.82 dBm and PAE at
+       least 17.6 % (ss_hot). ``sparam``: step 11.60 to 12.10 dB over the
+       corners.
+   * - V2
+     - major
+     - The array reaches its own 1 dB point only with 1.29 to 1.42 V on G2,
+       which puts the nfet_01v8 gates at 2.03 to 2.15 V, over 1.95 V, because
+       the deep class-AB bias expands the gain by 3 to 4 dB.
+     - None to the array. The chain compresses first in the pre-driver,
+       whose swing stops G2 short of that, and the stress is read where the
+       whole driver is driven 6 dB past its OP1dB.
+     - ``p1db`` at ff_cold, 6 dB past OP1dB, extracted array: cell_cs_vgs
+       peaks at 1.62 V and cell_cs_vgd at 1.46 V (1.95 V rating). The case
+       stands for the array alone, which the driver never drives that far.
+   * - V3
+     - major
+     - The plan's own PAE budget, 9 dBm with 24 + 5 + 0.4 mA, gives 14.9 %
+       at 1.71 V, and the reader's pre-driver saturated near 1.10 V on G2.
+     - V1's fix, which raised the array's power and efficiency, and a
+       pre-driver that drives the array into compression at ss_hot. The
+       pre-driver draws 8.7 to 11 mA at OP1dB, more than the budget.
+     - ``p1db`` at every corner, extracted array: PAE 17.6 % at ss_hot,
+       25.2 % at ss_cold, 24.2 % at tt, 30.6 % at ff_cold. The ss corner at
+       1.89 V is not one of the specification's corners and was not run.
+   * - V4
+     - minor
+     - A jd_stab loop gain of -10 dB in band, as budgeted, would narrow the
+       step by 1.3 to 1.7 dB, since the loop gain scales with the cells on.
+     - The budget is wrong rather than the circuit (4.3 kohm and 0.2 pF cost
+       0.07 to 0.14 dB in the reader's deck). The in-band loop gain stays
+       under -20 dB.
+     - ``stab_loop`` at every corner, extracted array: at most -23.4 dB
+       (ff_cold, high range, raised bias, 2.78 GHz).
+   * - V5
+     - minor
+     - With ideal drive the array's step spans 11.47 to 12.07 dB over the
+       corners, outside the 11.65 to 12.35 dB budget.
+     - As V1. The drawing was also changed to keep drain-to-x coupling off
+       the switched cells (see ``notes/failures.md``).
+     - ``signoff run signoff/jd_array.toml``: the extracted array alone
+       gives 11.42 dB or more at every corner and frequency. The whole
+       driver gives 11.60 to 12.10 dB, 0.20 dB inside the limit at ss_hot,
+       2.1 GHz, short of the 0.25 dB aim.

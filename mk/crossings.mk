@@ -8,7 +8,7 @@ CROSSING_BENCHES := sparam p1db predrv_loop stab_loop startup quiescent
 
 # Every bench runs at every crossing even after a failure, and the target
 # fails at the end if any run did.
-crossings: deps
+crossings: deps layout
 	@failed=""; \
 	rm -rf runs/crossings build/crossings; \
 	for corner in $(CROSSING_CORNERS); do \

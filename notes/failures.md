@@ -101,3 +101,39 @@ In the high range the drain swing couples into VCAS_SW through the cascodes' Cgd
 ## K under 1 in band with the raised bias, after the stronger cells
 
 With the 60 um cells, K with the raised bias fell to 0.83 at tt, 0.63 at ss_cold and 0.67 at ff_cold, all near 2.2 GHz in the high range (`sparam`, schematic). The raised bias lifts S21 to 26 dB, and S12 was -33 dB. With the VSS bond shortened to 0.01 nH, K rose to 13 or more, so the reverse path was again the shared bond: the array's current moved the pre-driver's source against RFIN. Stronger RC feedback in `jd_stab` (4.3 down to 2 kohm) moved K only from 0.63 to 0.69. A separate ground pin for the output stage (VSSO) with the pre-driver's VDDP decoupling still on VSS removed the path (K above 1.7) but degenerated the array, whose G2 drive was then referenced to the other ground, and the step fell to about 10.6 dB. Fix: VSSO for the array, jd_stab, the output network and the VDD and VDDP decoupling, VSS for the input match, the pre-driver and the bias, each on its own 0.15 nH bond. K is then above 30 at ss_hot, ss_cold and ff_cold with the old pre-driver.
+
+## VCAS_SW not at RF ground
+
+With 4.1 pF on VCAS_SW, the bus swung 1.46 to 1.92 V at full drive, with its low point at the current peak, so the twelve switched cells gave less current than the four on VDD. This was found by the second reading of the architecture (finding V1 in the design review). A scratch bench of the array alone at ss_hot (G2 driven through 12 pF, the network into 50 ohm) gave 11.6 dBm at a G2 amplitude of 1.18 V with the 4.1 pF and 12.6 dBm with 20 pF more on the bus, and `sparam` at ss_hot moved the step from 11.09 to 11.86 dB up to 11.78 to 12.29 dB. Fix: VCAS_SW is a port of `jd_array`, with nine 30 x 30 um MIMs (16 pF) beside the array on VSSO, about 20 pF in all. A RANGE edge now draws the bus charge from the 100 pF on VDD.
+
+## Pre-driver loop gain far below 0 dB
+
+The pre-driver's loop gain peaked at -27.5 dB because Rf (5.3 kohm) was large against the source resistance at G1, and the 140 ohm termination set the input. A shunt-feedback stage with a conjugately matched input has a return ratio of A / (A + 2), under 1 whatever the input network. Fix: Rf of 325 ohm and a 15 ohm series pad ahead of the match, which raises the source resistance that the loop sees at G1 while RFIN stays matched, so T = k A / (k + 1 + A) with k near 1.9. The 140 ohm termination is gone and G1 is biased through 10 kohm. The loop now crosses 0 dB at every corner (peak 1.3 to 6.5 dB).
+
+## Pre-driver CS in triode
+
+With the cascode gate on a divider near 1.25 V, d1 sat at 0.15 to 0.28 V at drive and G2 compressed at 0.35 V. Fix: the cascode gate on VDD and a 1000 um cascode, so that d1 idles at 0.5 to 0.7 V.
+
+## K under 1 near 5 GHz from the pre-driver's drain trap
+
+The pre-driver was first designed on the shared VSS bond, where the bond's feedback peaked near 2.8 GHz with the raised bias, and a series trap at D near 4.4 GHz cut that peak. On the split ground that trap made G2's source inductive above 4.4 GHz, and |S22| reached 0 dB near 5 GHz with the raised bias (K 0.27 at tt, -0.14 at ss_cold). Fix: the trap was removed and the tuned load raised from 3.56 to 4.0 nH. K is then at least 1.9 at every corner.
+
+## Replica ratio drifting between model bins
+
+With 5 um fingers on the VBP replica against 4 um on the pre-driver device, the current ratio moved from 27 to 35 across corners, because the two widths fall in different model bins. Fix: equal finger width (8/0.15 in two 4 um fingers).
+
+## Drawing script from the older cell sizes
+
+With nf = 20 the cascode ends on a source strip, and the first script's x bus stopped one strip short, so LVS saw 33 cascodes instead of 17. A 6.91 um C_H also put its tap 0.1 um from the VDD line (m4.2). Fix: a new script that reads every size from the circuit files.
+
+## Extraction narrowed the array's step by 0.5 dB
+
+The first drawing gave an array-alone step of 11.12 to 11.55 dB against 11.66 to 12.00 dB on the schematic. The cascode's source and drain contacts coupled 11.7 fF a cell from DRN to x, and in an off cell the CS holds x near VSS, so that coupling loads DRN in the low range only. The G2 tree under the DRN tree (8.6 fF) and G2-to-x coupling cost the rest. Fix: li shields on VSS over each cascode gate (11.7 down to 2.45 fF a cell), separate G2 and DRN routes (8.6 down to 1.1 fF), and no DRN metal across a cell. The extracted array gives 11.42 to 11.84 dB alone. C_H was then trimmed from 6.91 to 5.6 um and the choke raised to 1.35 nH for the drawn drain capacitance.
+
+## DRC traps in the drawing
+
+Via arrays overlapped where a line meets a spine (via.1a, via.2), a MIM bottom plate wider than 3 um needs 0.4 um to other met3 (met3.3d), and other met3 must keep 1.2 um from a bottom plate (capm.2b_a, capm.11 in Magic). Fix: spines cut out of the via arrays and the lines and MIMs spaced accordingly.
+
+## Benches probing nets inside the drawn array
+
+After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.x", because extraction names the net xc1_x. Fix: the cascode source X is a port of `jd_cell`, so the schematic and the drawing both name it xc1_x, and the drawing labels it.
