@@ -34,17 +34,20 @@ block          ports                                contents
 jewel_drive    RFIN RFOUT RANGE VDD VSS VSSO        instantiates jewel_drive_open with FB tied to G1 and SB to G2
 jewel_drive_   RFIN RFOUT RANGE VDD VSS VSSO G1 FB  all blocks, 100 pF of VDD decoupling to VSSO, the VDDP filter,
 open           G2 SB                                the wire loads between blocks
-jd_inmatch     RFIN G1 VSS                          5 pF DC block, pi section C-L-C to the pre-driver input
-jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 CS under a g5v0d10v5 cascode, tuned load to VDDP that
-                                                    resonates G2, Rf with a MIM from the drain to FB, G1 biased
-                                                    from VBP through a large res_high_po, 12 pF output DC block
-jd_array       G2 DRN VBN RANGE VDD VSS             16 jd_cell, Rb 3.3 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
+jd_inmatch     RFIN G1 VSS                          15 ohm series pad, series 1.2 nH and 1.23 pF, shunt 7.85 nH to
+                                                    a 9 pF MIM, a lossy trap (34 ohm, 3.27 nH, 0.12 pF) at G1
+jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 384/0.15 under a g5v0d10v5 1000/0.5 cascode with its
+                                                    gate on VDD, 4.0 nH tuned load to VDDP, Rf 325 ohm with 3.6 pF
+                                                    from the drain to FB, G1 biased from VBP through 10 kohm,
+                                                    14.5 pF output DC block
+jd_array       G2 DRN VBN RANGE VCAS_SW VDD VSS     16 jd_cell, Rb 3.2 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
                                                     VDD, 4.1 pF on VCAS_SW), jd_rsw
-jd_cell        G CG D VDD VSS                       nfet_01v8 60/0.3 under g5v0d10v5 200/0.5, 80 fF of C_H to VDD
+jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d10v5 200/0.5, 65 fF of C_H to VDD;
+                                                    X is the cascode source
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    1.21 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
+jd_outmatch    DRN RFOUT VDD VSS                    1.35 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
                                                     2 f0 in series with 10 pF to RFOUT
 ind_q10        P N                                  L with series R = 2 pi 2.0 GHz L / 10
 ============== ==================================== ==================================================================
@@ -67,12 +70,12 @@ near 0.5 V.
 The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
 2 f0, with Ropt near 18 ohm:
 
-================= ======================== ===================================
-harmonic          target                   as built (``classj``, tt, schematic)
-================= ======================== ===================================
-f0 = 2.0 GHz      18 + j18 ohm             17.9 + j17.9 ohm
-2 f0 = 4.0 GHz    -j21.2 ohm, Re <= 1.8    3.1 - j21.1 ohm
-================= ======================== ===================================
+================= ======================== =========================================
+harmonic          target                   as built (``classj``, tt, extracted array)
+================= ======================== =========================================
+f0 = 2.0 GHz      Ropt (1 + j)             19.7 + j17.8 ohm
+2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    2.3 - j21.4 ohm
+================= ======================== =========================================
 
 The choke resonates the drain capacitance (cells, C_H and wiring) and gives
 the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the
@@ -94,11 +97,12 @@ Pre-driver
 ----------
 
 The pre-driver is a shunt-feedback stage: a CS device under a cascode with
-its gate at VDD, a tuned load that resonates the 2.1 pF of G2 near 2 GHz, and
+its gate at VDD, a tuned load that resonates the 2.4 pF of G2 near 2 GHz, and
 Rf in series with a MIM from the drain back to G1. Rf sets the gain and the
-input resistance. G1 is biased from VBP through a large resistor, which
-neither terminates the input nor takes part in the loop. The input pi network
-transforms 50 ohm to the input resistance that the feedback sets.
+input resistance. G1 is biased from VBP through 10 kohm, which neither
+terminates the input nor takes part in the loop. The input network is a
+15 ohm series pad and a band-pass L match, whose series branch is capacitive
+in the band, and a lossy trap at G1 that adds loss from 5 to 7 GHz.
 
 With shunt feedback at a conjugately matched input, the return ratio is
 T = A / (A + 2) for a bilateral Rf (A = gm RL), which stays under 1 whatever
@@ -106,11 +110,15 @@ the input network, because a lossless network keeps the match at every node.
 A loop gain over 0 dB therefore needs an input conductance at G1 larger than
 the source's. We set the input resistance low within the S11 limit: at
 S11 = -10 dB (reflection 0.316) it may be as low as Rs / 1.92, which gives
-T = 1.92 A / (A + 2.92), at most +5.7 dB.
+T = 1.92 A / (A + 2.92), at most +5.7 dB. The series pad does the same with
+RFIN matched: it adds to the source resistance that the loop sees at G1 but
+not to the amplifier's input, so with 15 ohm the ratio k = (50 + 15) /
+(50 - 15) is about 1.9 and T = k A / (k + 1 + A). The loop gain peaks at
+1.3 dB at ss_hot and 6.5 dB at ff_cold, and crosses 0 dB just below the band
+at the slow corners.
 
-The pre-driver must put about 1.2 V of amplitude on G2 at ss_hot before it
-compresses, and it draws about 5 mA, so that the array sets the chain's
-compression and the PAE.
+The pre-driver idles at about 5 mA and rises in class AB to 9 to 11 mA at
+the driver's OP1dB.
 
 Grounds
 -------
@@ -142,7 +150,9 @@ a 4 x 4 grid and the twelve switched cells around them, so both groups share a
 centroid. G2 and DRN are fed symmetrically, every cell has its C_H beside it,
 and dummy devices close the rows. The sign-off of the whole driver uses the
 extracted array (capacitance only), and the other blocks stay schematics with
-estimated wire loads between blocks.
+estimated wire loads between blocks. VCAS_SW needs about 20 pF to hold the
+switched cascodes' gates at RF ground: 4.1 pF is drawn in the array and 16 pF
+sits beside it in ``jewel_drive_open`` (not drawn yet), on the port VCAS_SW.
 
 Changes from the planned architecture
 -------------------------------------
@@ -169,6 +179,9 @@ Changes from the planned architecture
 9. Every resistor uses one of the kit's drawn res_high_po widths, so that
    every block can be drawn.
 10. The driver has a second ground pin, VSSO, for the output stage.
+11. ``jd_array`` has a VCAS_SW port for the outside part of its decoupling,
+    and ``jd_cell`` an X port, the cascode source, so that the benches probe
+    the same net in the schematic and in the extraction.
 
 Budgets
 -------
@@ -180,11 +193,11 @@ S21, high range, 1.9 to 2.1 GHz               at least 13.5 dB, ss_hot gain at l
 output network loss                           2 dB                     OP1dB, PAE
 OP1dB, high range, 2.0 GHz                    9 dBm at the worst       at least 8 dBm
                                               corner
-supply current at OP1dB, ss_hot: array,       24 + 5 + 0.4 mA          PAE at least 15 %
+supply current at OP1dB, ss_hot: array,       30 + 9 + 0.3 mA          PAE at least 15 %
 pre-driver, bias
 gain step, 1.9 to 2.1 GHz                     11.65 to 12.35 dB        11.4 to 12.6 dB
 pre-driver loop phase margin, every crossing  at least 60 deg          at least 45 deg
-jd_stab loop gain, 0.1 to 6 GHz               at most -10 dB           at most -6 dB
+jd_stab loop gain, 0.1 to 6 GHz               at most -20 dB           at most -6 dB
 K and mu, 0.1 to 6 GHz                        at least 1.2             above 1
 peak stress, ff_cold, 6 dB past OP1dB         nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V
 ============================================= ======================== ===============================
