@@ -1,58 +1,71 @@
 # jewel-drive
 
-jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB. This is the first cut: every analog block is hand-written SPICE on the PDK's devices and is simulated as a schematic. The drawn array, the behavioural model and the datasheet come later.
+jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB, and its load is Ropt (1 + j) with Ropt near 20 ohm. The array is drawn (`layout/jd_array.py`, 18830 um2, 178.2 x 105.7 um) and every row of the whole driver is simulated on its extraction. The other blocks are hand-written SPICE on the PDK's devices with estimated wire loads between blocks. The behavioural model and the datasheet come later.
 
 ```
  RFIN -> jd_inmatch -> G1 -> jd_predrv -> G2 -> jd_array (16 cells) -> DRN -> jd_outmatch -> RFOUT
- 50 ohm   DC block,        CS + cascode,     CS gates shared,       choke, series L     50 ohm
-          pi C-L-C         Rf + MIM,         cells 1-4 always on,   and C (class-J)     PA input
-                           tuned load        cells 5-16 on RANGE
+ 50 ohm   15 ohm pad,      CS + cascode,     CS gates shared,       choke, 2 f0 trap,   50 ohm
+          band-pass L      Rf + MIM,         cells 1-4 always on,   series MIM          PA input
+          match            tuned load        cells 5-16 on RANGE
                       VBP -^                 ^- VBN                 DRN -> jd_stab (R + C) -> G2
  jd_bias: constant-gm core + start-up -> VBN, VBP     jd_rsw: RANGE -> VCAS_SW (cascode gates 5-16)
+ grounds: VSS (input, pre-driver, bias) and VSSO (array, output network, decoupling), one bond each
 ```
+
+![jd_array as drawn](doc/jd_array.png)
 
 The blocks, their ports and the changes from the original plan are described in `doc/architecture.rst`. The review findings and the runs that cover them are in `doc/design_review.rst`, and the failures met on the way are in `notes/failures.md`.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the run of `signoff run signoff/jewel_drive.toml` (the `make test` command) on the circuits of this commit. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the 30-sample mismatch run at tt. The assembly is VDD through 1 nH and VSS through 0.15 nH, both with a Q of 10.
+Every figure below comes from `signoff sim signoff/jewel_drive.toml BENCH --corner CORNER --samples 0` on the circuits of this commit, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics. `make test` runs the same benches through `signoff run`, which adds the 30-sample mismatch run at tt and the planted faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The assembly is VDD through 1 nH, and VSS and VSSO each through 0.15 nH, all with a Q of 10.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 14.25 dB | ss_hot | met |
-| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.50 to 12.47 dB | ss_hot, ff_cold | met |
-| sigma of the step under mismatch, 2.0 GHz | at most 0.1333 dB | 0.079 dB | tt, 30 samples | met |
-| OP1dB, high range, 2.0 GHz | at least 8 dBm | 3.85 dBm (7.89 at tt) | ss_hot | missed |
-| PAE at OP1dB | at least 15 % | 8.3 % (14.3 at tt) | ss_hot | missed |
-| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 1.22 | ss_cold | met |
-| quiescent supply power, high range | at most 40 mW | 16.4 mW | tt | met |
-| transient gain, whole driver from power-up, at typical | at least 12 dB | 16.55 dB | tt | met |
-| transient gain, whole driver from power-up | at least 12 dB | 14.86 dB | ss_hot | met |
-| bias start-up after a 1 us and a 1 ms ramp | at most 10 us | 0 us | all corners | met |
-| pre-driver loop phase margin | at least 45 deg | no unity crossing | all corners | not measured |
-| model OP1dB against the transistors | at most 0.5 dB | model not built | | not measured |
-| S11, both ranges (stretch) | at most -10 dB | -18.2 dB | ff_cold | met |
-| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | not measured |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 13.02 dB (17.24 at most) | ss_hot, 1.9 GHz | extracted array | met |
+| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.60 to 12.10 dB | ss_hot 2.1 GHz, ff_cold 1.9 GHz | extracted array | met |
+| OP1dB, high range, 2.0 GHz | at least 8 dBm | 10.82 dBm (13.63 at tt) | ss_hot | extracted array | met |
+| PAE at OP1dB | at least 15 % | 17.6 % (24.2 at tt) | ss_hot | extracted array | met |
+| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.00 | ff_cold, high range, raised bias | extracted array | met |
+| quiescent supply power, high range | at most 40 mW | 17.2 mW | tt | extracted array | met |
+| bias start-up after a 1 us and a 1 ms ramp | at most 10 us | 0 us | all corners | extracted array | met |
+| pre-driver loop phase margin, every unity crossing | at least 45 deg | 84.7 deg | ff_cold, low range | extracted array | met |
+| jd_stab loop gain, 0.1 to 6 GHz | at most -6 dB | -23.4 dB | ff_cold, high range, raised bias | extracted array | met |
+| S11, both ranges (stretch) | at most -10 dB | -8.82 dB (-15.2 at tt) | ss_hot | extracted array | missed, on the pending list |
+| model OP1dB against the transistors | at most 0.5 dB | model not built | | | not measured |
+| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | | not measured |
+| array step, array alone (`signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.42 dB | see its run | extracted array | met |
 
-The long runs are kept under `runs/` with their logs: `make mismatch300` (the step's sigma over 300 samples at tt), `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on VSS) and `make toggle_full` (RANGE toggled at full drive at ss_cold). `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. At the last run OP1dB and PAE were missed at the first two of these corners (6.4 and 0.15 dBm), and the pre-driver loop again had no unity crossing.
+FUNCTION_ROWS
+
+The class-J load on the extracted array at tt (`classj`) is 19.7 + j17.8 ohm at 2.0 GHz and 2.3 - j21.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.116 Ropt against the 0.1 Ropt that the specification's load allows, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.62 V Vgs and 1.00 V Vds, the cascodes at 2.98 V Vdg, C_H at 2.98 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
+
+`signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault (a cascode gate of an always-on cell strapped onto VCAS_SW, which LVS must catch) and the row `array_step` on the extraction at every corner.
+
+The long runs are kept under `runs/` with their logs: `make mismatch300` (the step's sigma over 300 samples at tt), `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on the grounds) and `make toggle_full` (RANGE toggled at full drive at ss_cold). `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. CROSSINGS_RESULT
 
 ## Commands
 
 ```
-make          # installs the Python packages and runs every bench at typical, printing the table of rows
-              # (it exits non-zero while a row is missed at typical)
-make test     # what CI runs: pytest, the pending list, then signoff run on signoff/jewel_drive.toml
+make          # installs the Python packages, draws the array and runs every bench at typical,
+              # printing the table of rows (it exits non-zero while a row is missed at typical)
+make layout   # draws jd_array into build/layout/jd_array.gds from Magic's device generators
+make test     # what CI runs: pytest, the pending list, the layout, then signoff run on
+              # signoff/jewel_drive.toml and signoff/jd_array.toml
 ```
+
+`python3 layout/plot_layout.py` remakes `doc/jd_array.png` from the GDS.
 
 `make tables` remakes the gm/ID and fT tables under `tables/` from ngspice sweeps (`tools/gmid.py`).
 
-The project needs ngspice and the sky130A PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, scikit-rf, scipy, pytest, matplotlib), and `signoff`, the sign-off tool. `signoff run` simulates the benches at every corner, compares the figures with the locked limits in `signoff/jewel_drive.limits.toml` and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints and which also names the parts that are not built yet.
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, scikit-rf, scipy, pytest, matplotlib, gdstk), and `signoff`, the sign-off tool that the project needs for its checks. `signoff run` simulates the benches at every corner, compares the figures with the locked limits in `signoff/jewel_drive.limits.toml` and `signoff/jd_array.limits.toml`, and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints and which also names the parts that are not built yet.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a file, with the reason for each size beside the device |
+| `layout/` | the gdstk script that draws `jd_array` and the script that plots it |
 | `benches/` | ngspice testbenches and their Python post-processing |
 | `jdmeas/` | measurement code: OP1dB, gain step, PAE, K, mu, tones of transients, loop gain |
 | `tests/` | pytest tests of `jdmeas`, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
