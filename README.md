@@ -28,6 +28,8 @@ Every figure below comes from `signoff sim signoff/jewel_drive.toml BENCH --corn
 | PAE at OP1dB | at least 15 % | 17.6 % (24.2 at tt) | ss_hot | extracted array | met |
 | Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.00 | ff_cold, high range, raised bias | extracted array | met |
 | quiescent supply power, high range | at most 40 mW | 17.2 mW | tt | extracted array | met |
+| transient gain, whole driver from power-up, at typical | at least 12 dB | 15.60 dB | tt | extracted array | met |
+| transient gain, whole driver from power-up | at least 12 dB | 14.45 dB | ss_hot | extracted array | met |
 | bias start-up after a 1 us and a 1 ms ramp | at most 10 us | 0 us | all corners | extracted array | met |
 | pre-driver loop phase margin, every unity crossing | at least 45 deg | 84.7 deg | ff_cold, low range | extracted array | met |
 | jd_stab loop gain, 0.1 to 6 GHz | at most -6 dB | -23.4 dB | ff_cold, high range, raised bias | extracted array | met |
@@ -36,13 +38,11 @@ Every figure below comes from `signoff sim signoff/jewel_drive.toml BENCH --corn
 | IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | | not measured |
 | array step, array alone (`signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.42 dB | see its run | extracted array | met |
 
-FUNCTION_ROWS
-
 The class-J load on the extracted array at tt (`classj`) is 19.7 + j17.8 ohm at 2.0 GHz and 2.3 - j21.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.116 Ropt against the 0.1 Ropt that the specification's load allows, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.62 V Vgs and 1.00 V Vds, the cascodes at 2.98 V Vdg, C_H at 2.98 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault (a cascode gate of an always-on cell strapped onto VCAS_SW, which LVS must catch) and the row `array_step` on the extraction at every corner.
 
-The long runs are kept under `runs/` with their logs: `make mismatch300` (the step's sigma over 300 samples at tt), `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on the grounds) and `make toggle_full` (RANGE toggled at full drive at ss_cold). `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. CROSSINGS_RESULT
+The long runs are kept under `runs/` with their logs. `make mismatch300` (the step's sigma over 300 samples at tt) was run on this commit's circuits with the extracted array: sigma 0.057 dB at 2.0 GHz (3-sigma 0.17 dB). `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on the ground bonds) and `make toggle_full` (RANGE toggled at full drive at ss_cold) were not run again, and their records under `runs/` are from the first cut with one ground and the weaker array. `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. On this commit every row was met at the three crossings except PAE with slow transistors and low passives at 1.71 V and 85 C: 14.05 % at an OP1dB of 9.74 dBm (ff at 1.71 V and 85 C gives 21.0 %, ff with high passives 32.6 %). That case is on the pending list.
 
 ## Commands
 

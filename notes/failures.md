@@ -137,3 +137,7 @@ Via arrays overlapped where a line meets a spine (via.1a, via.2), a MIM bottom p
 ## Benches probing nets inside the drawn array
 
 After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.x", because extraction names the net xc1_x. Fix: the cascode source X is a port of `jd_cell`, so the schematic and the drawing both name it xc1_x, and the drawing labels it.
+
+## PAE at the crossing of slow transistors and low passives
+
+`make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. Not mended yet: the case is on the pending list.
