@@ -1,6 +1,6 @@
 # jewel-drive
 
-jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB, and its load is Ropt (1 + j) with Ropt near 20 ohm. The array is drawn (`layout/jd_array.py`, 18830 um2, 178.2 x 105.7 um) and every row of the whole driver is simulated on its extraction. The other blocks are hand-written SPICE on the PDK's devices with estimated wire loads between blocks. The behavioural model and the datasheet come later.
+jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB, and its load is Ropt (1 + j) with Ropt near 20 ohm. The array is drawn (`layout/jd_array.py`, jd_array.area_um2 = 18830 um2, 178.2 x 105.7 um) and every row of the whole driver is simulated on its extraction. The other blocks are hand-written SPICE on the PDK's devices with estimated wire loads between blocks. The behavioural model and the datasheet come later.
 
 ```
  RFIN -> jd_inmatch -> G1 -> jd_predrv -> G2 -> jd_array (16 cells) -> DRN -> jd_outmatch -> RFOUT
@@ -18,15 +18,15 @@ The blocks, their ports and the changes from the original plan are described in 
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/jewel_drive.toml BENCH --corner CORNER --samples 0` on the circuits of this commit, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics. `make test` runs the same benches through `signoff run`, which adds the 30-sample mismatch run at tt and the planted faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The assembly is VDD through 1 nH, and VSS and VSSO each through 0.15 nH, all with a Q of 10.
+The S21, step, K, OP1dB, PAE and class-J figures below come from `signoff sim signoff/jewel_drive.toml BENCH --corner CORNER --samples 0` on the circuits of this commit (OP1dB and PAE at ss_cold and ff_cold, and every other figure, from the same runs one tuning earlier, with C_H at 5.6 um and a 1.35 nH choke, which broke a met1 spacing rule in the drawing and was undone), with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics. `make test` runs the same benches through `signoff run`, which adds the 30-sample mismatch run at tt and the planted faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The assembly is VDD through 1 nH, and VSS and VSSO each through 0.15 nH, all with a Q of 10.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 13.02 dB (17.24 at most) | ss_hot, 1.9 GHz | extracted array | met |
-| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.60 to 12.10 dB | ss_hot 2.1 GHz, ff_cold 1.9 GHz | extracted array | met |
-| OP1dB, high range, 2.0 GHz | at least 8 dBm | 10.82 dBm (13.63 at tt) | ss_hot | extracted array | met |
-| PAE at OP1dB | at least 15 % | 17.6 % (24.2 at tt) | ss_hot | extracted array | met |
-| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.00 | ff_cold, high range, raised bias | extracted array | met |
+| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 12.98 dB (17.14 at most) | ss_hot, 1.9 GHz | extracted array | met |
+| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.58 to 12.10 dB | ss_hot 2.1 GHz, ff_cold 1.9 GHz | extracted array | met |
+| OP1dB, high range, 2.0 GHz | at least 8 dBm | 10.85 dBm (13.51 at tt) | ss_hot | extracted array | met |
+| PAE at OP1dB | at least 15 % | 17.9 % (23.7 at tt) | ss_hot | extracted array | met |
+| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.13 | ff_cold, high range, raised bias | extracted array | met |
 | quiescent supply power, high range | at most 40 mW | 17.2 mW | tt | extracted array | met |
 | transient gain, whole driver from power-up, at typical | at least 12 dB | 15.60 dB | tt | extracted array | met |
 | transient gain, whole driver from power-up | at least 12 dB | 14.45 dB | ss_hot | extracted array | met |
@@ -36,13 +36,13 @@ Every figure below comes from `signoff sim signoff/jewel_drive.toml BENCH --corn
 | S11, both ranges (stretch) | at most -10 dB | -8.82 dB (-15.2 at tt) | ss_hot | extracted array | missed, on the pending list |
 | model OP1dB against the transistors | at most 0.5 dB | model not built | | | not measured |
 | IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | | not measured |
-| array step, array alone (`signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.42 dB | see its run | extracted array | met |
+| array step, array alone (`signoff run signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.96 to 12.17 dB | ff_cold at most | extracted array | met |
 
-The class-J load on the extracted array at tt (`classj`) is 19.7 + j17.8 ohm at 2.0 GHz and 2.3 - j21.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.116 Ropt against the 0.1 Ropt that the specification's load allows, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.62 V Vgs and 1.00 V Vds, the cascodes at 2.98 V Vdg, C_H at 2.98 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
+The class-J load on the extracted array at tt (`classj`) is 19.9 + j17.3 ohm at 2.0 GHz and 1.56 - j17.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.08 Ropt, within the 0.1 Ropt that the specification's load allows, but the reactance is 0.88 Ropt against 1.18 Ropt, because the drawn wiring adds drain capacitance, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`, the earlier tuning), the array's nfet_01v8 devices peak at 1.62 V Vgs and 1.00 V Vds, the cascodes at 2.98 V Vdg, C_H at 2.98 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault (a cascode gate of an always-on cell strapped onto VCAS_SW, which LVS must catch) and the row `array_step` on the extraction at every corner.
 
-The long runs are kept under `runs/` with their logs. `make mismatch300` (the step's sigma over 300 samples at tt) was run on this commit's circuits with the extracted array: sigma 0.057 dB at 2.0 GHz (3-sigma 0.17 dB). `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on the ground bonds) and `make toggle_full` (RANGE toggled at full drive at ss_cold) were not run again, and their records under `runs/` are from the first cut with one ground and the weaker array. `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. On this commit every row was met at the three crossings except PAE with slow transistors and low passives at 1.71 V and 85 C: 14.05 % at an OP1dB of 9.74 dBm (ff at 1.71 V and 85 C gives 21.0 %, ff with high passives 32.6 %). That case is on the pending list.
+The long runs are kept under `runs/` with their logs. `make mismatch300` (the step's sigma over 300 samples at tt) was run with the extracted array at the earlier tuning: sigma 0.057 dB at 2.0 GHz (3-sigma 0.17 dB). `make ground_sweep` (the step and K with 0.15, 0.5 and 1 nH on the ground bonds) and `make toggle_full` (RANGE toggled at full drive at ss_cold) were not run again, and their records under `runs/` are from the first cut with one ground and the weaker array. `make crossings`, also at the earlier tuning, runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. Every row was met at the three crossings except PAE with slow transistors and low passives at 1.71 V and 85 C: 14.05 % at an OP1dB of 9.74 dBm (ff at 1.71 V and 85 C gives 21.0 %, ff with high passives 32.6 %). That case is on the pending list.
 
 ## Commands
 
