@@ -141,3 +141,7 @@ After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.
 ## PAE at the crossing of slow transistors and low passives
 
 `make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. Not mended yet: the case is on the pending list.
+
+## Smaller C_H against the drawing's met1 spacing
+
+To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. Next: move the C_H tap in the cell drawing so that a smaller MIM fits.
