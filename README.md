@@ -18,7 +18,7 @@ The blocks, their ports and the changes from the original plan are described in 
 
 ## Results
 
-The S21, step, K, OP1dB, PAE and class-J figures below come from `signoff sim signoff/jewel_drive.toml BENCH --corner CORNER --samples 0` on the circuits of this commit (OP1dB and PAE at ss_cold and ff_cold, and every other figure, from the same runs one tuning earlier, with C_H at 5.6 um and a 1.35 nH choke, which broke a met1 spacing rule in the drawing and was undone), with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics. `make test` runs the same benches through `signoff run`, which adds the 30-sample mismatch run at tt and the planted faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The assembly is VDD through 1 nH, and VSS and VSSO each through 0.15 nH, all with a Q of 10.
+The S21, step, K, OP1dB, PAE and class-J figures below come from `signoff sim signoff/jewel_drive.toml BENCH --corner CORNER --samples 0` on the circuits of this commit (every other figure from the same runs one tuning earlier, with C_H at 5.6 um and a 1.35 nH choke, which broke a met1 spacing rule in the drawing and was undone), with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics. `make test` runs the same benches through `signoff run`, which adds the 30-sample mismatch run at tt and the planted faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The assembly is VDD through 1 nH, and VSS and VSSO each through 0.15 nH, all with a Q of 10.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The S21, step, K, OP1dB, PAE and class-J figures below come from `signoff sim si
 | IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | model not built | | | not measured |
 | array step, array alone (`signoff run signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.96 to 12.17 dB | ff_cold at most | extracted array | met |
 
-The class-J load on the extracted array at tt (`classj`) is 19.9 + j17.3 ohm at 2.0 GHz and 1.56 - j17.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.08 Ropt, within the 0.1 Ropt that the specification's load allows, but the reactance is 0.88 Ropt against 1.18 Ropt, because the drawn wiring adds drain capacitance, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`, the earlier tuning), the array's nfet_01v8 devices peak at 1.62 V Vgs and 1.00 V Vds, the cascodes at 2.98 V Vdg, C_H at 2.98 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
+The class-J load on the extracted array at tt (`classj`) is 19.9 + j17.3 ohm at 2.0 GHz and 1.56 - j17.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.08 Ropt, within the 0.1 Ropt that the specification's load allows, but the reactance is 0.88 Ropt against 1.18 Ropt, because the drawn wiring adds drain capacitance, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.61 V Vgs, the cascodes at 2.82 V Vdg and C_H at 2.82 V (at the earlier tuning the series MIM peaked at 2.08 V), all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault (a cascode gate of an always-on cell strapped onto VCAS_SW, which LVS must catch) and the row `array_step` on the extraction at every corner.
 
