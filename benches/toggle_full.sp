@@ -19,10 +19,10 @@ rsrc src rfin 50
 
 .control
 set num_threads=1
-save v(vdd) v(vsso) v(rfout) v(xdut.xo.drn) v(xdut.xo.xarr.vcas_sw)
+save v(vdd) v(vsso) v(rfout) v(xdut.xo.drn) v(xdut.xo.vcas_sw)
 tran 5p 180n 0 10p
 let vsupply = v(vdd) - v(vsso)
-let vdg_switched = v(xdut.xo.drn) - v(xdut.xo.xarr.vcas_sw)
+let vdg_switched = v(xdut.xo.drn) - v(xdut.xo.vcas_sw)
 let vdg_on = v(xdut.xo.drn) - v(vdd)
 meas tran vdd_before avg vsupply from=40n to=58n
 meas tran vdd_min_fall min vsupply from=58n to=100n
