@@ -24,7 +24,7 @@ xout DRN RFOUT VDD VSSO jd_outmatch
 xbias VBN VBP VDD VSS jd_bias
 
 * supply decoupling, 100 pF, holds VDD against the choke's RF current and
-* takes the charge of the about 20 pF on VCAS_SW at a RANGE edge
+* takes the charge of the 20 pF or so on VCAS_SW at a RANGE edge
 xdec1 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec2 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xdec3 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
