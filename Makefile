@@ -7,7 +7,7 @@ LONG := runs/long.toml
 BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop
 TYPICAL := build/typical
 
-.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full runs
+.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full records plots runs
 
 all: typical
 
@@ -45,7 +45,7 @@ include mk/tables.mk
 include mk/crossings.mk
 
 # long runs, recorded under runs/
-runs: mismatch300 ground_sweep toggle_full
+runs: mismatch300 ground_sweep toggle_full records
 
 mismatch300: deps layout
 	mkdir -p build
@@ -62,6 +62,24 @@ ground_sweep: deps layout
 
 toggle_full: deps layout
 	mkdir -p build
-	signoff sim $(LONG) toggle_full --corner ss_cold --out build/runs/toggle_full > build/runs-toggle_full.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-toggle_full.log
+	signoff sim $(LONG) toggle_full --corner ff_cold --out build/runs/toggle_full > build/runs-toggle_full.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-toggle_full.log
 	mkdir -p runs/toggle_full
 	cp build/runs-toggle_full.log runs/toggle_full/sim.log
+
+# the model at every corner: AM-AM, AM-PM, IMD3 against output power per tone,
+# and the small-signal cascade, each beside its own transistor run
+RECORD_FILES := model_curve.csv whole_curve.csv model_imd3.csv model_sparam_hi.csv model_sparam_lo.csv model.json
+
+records: deps layout
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold --out build/runs/records > build/runs-records.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-records.log
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		mkdir -p runs/records/$$corner; \
+		for file in $(RECORD_FILES); do cp build/runs/records/spec/model/$$corner/$$file runs/records/$$corner/ || exit 1; done; \
+	done
+	cp build/runs-records.log runs/records/sim.log
+	cp build/runs/records/spec/table.md runs/records/table.md
+
+# datasheet plots from the last whole signoff run
+plots: deps
+	$(PYTHON) tools/datasheet_plots.py build/signoff/jewel_drive

@@ -69,6 +69,10 @@ def main():
     print(f"pae_pct = {pae_pct(dbm_to_w(op1), dbm_to_w(ip1), pdc_at):.4f}")
     print(f"pdc_op1db_mw = {1e3 * pdc_at:.4f}")
 
+    # saturation and peak efficiency over the whole sweep
+    print(f"psat_dbm = {np.max(pout_dbm):.4f}")
+    print(f"pae_peak_pct = {np.max(pae_pct(dbm_to_w(pout_dbm), dbm_to_w(pin_dbm), pdc_w)):.4f}")
+
     # the step nearest OP1dB
     nearest = int(np.argmin(abs(pin_dbm - ip1)))
     window = windows[nearest]

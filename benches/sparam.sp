@@ -22,15 +22,7 @@ iraise vdd xdut.xo.vbn dc {iraise}
 vprobe psup 0 {vdd}
 xpbias pvbn pvbp psup 0 jd_bias
 xparr pg2 pdrn pvbn prange pvcas_sw psup 0 jd_array
-xpcsw1 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw2 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw3 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw4 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw5 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw6 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw7 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw8 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpcsw9 pvcas_sw 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpdec psup pvcas_sw 0 jd_decouple
 
 xpout pdrn prfout psup 0 jd_outmatch
 rpload prfout 0 50

@@ -39,10 +39,15 @@ def main():
         print(f"note: {case} K least {k_min:.3f} at {k_freq / 1e9:.2f} GHz, "
               f"mu least {mu_min:.3f} at {mu_freq / 1e9:.2f} GHz")
 
-    # input match across the band, each range
+    # input and output match across the band, each range
     for net in (high, low):
         band = (net.f >= 1.9e9 - 1.0) & (net.f <= 2.1e9 + 1.0)
         print(f"s11_db = {np.max(gain_db(net.s[band, 0, 0])):.4f}")
+    for net, tag in ((high, "hi"), (low, "lo")):
+        band = (net.f >= 1.9e9 - 1.0) & (net.f <= 2.1e9 + 1.0)
+        print(f"s22_{tag}_db = {np.max(gain_db(net.s[band, 1, 1])):.4f}")
+        print(f"gain_{tag}_min_db = {np.min(gain_db(net.s[band, 1, 0])):.4f}")
+        print(f"gain_{tag}_max_db = {np.max(gain_db(net.s[band, 1, 0])):.4f}")
 
 
 if __name__ == "__main__":

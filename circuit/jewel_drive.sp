@@ -23,6 +23,24 @@ xstab DRN SB VSSO jd_stab
 xout DRN RFOUT VDD VSSO jd_outmatch
 xbias VBN VBP VDD VSS jd_bias
 
+* supply decoupling and the pre-driver's supply filter
+xdec VDD VCAS_SW VSSO jd_decouple
+xfilt VDD VDDP VSS VSSO jd_vddp_filter
+
+* estimated wire loads between blocks
+* The drawn array's own wiring comes from its extraction, so G2 and DRN carry
+* only the runs to the pre-driver and to the output network's pads.
+cw_g1 G1 VSS 15f
+cw_g2 G2 VSS 15f
+cw_drn DRN VSSO 20f
+cw_vbn VBN VSS 10f
+cw_vbp VBP VSS 10f
+cw_rfin RFIN VSS 20f
+cw_rfout RFOUT VSSO 20f
+.ends jewel_drive_open
+
+.subckt jd_decouple VDD VCAS_SW VSSO
+
 * supply decoupling, 100 pF, holds VDD against the choke's RF current and
 * takes the charge of the 20 pF or so on VCAS_SW at a RANGE edge
 xdec1 VDD VSSO sky130_fd_pr__cap_mim_m3_1 w=79 l=79
@@ -46,6 +64,9 @@ xcsw6 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsw7 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsw8 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsw9 VCAS_SW VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends jd_decouple
+
+.subckt jd_vddp_filter VDD VDDP VSS VSSO
 
 * pre-driver supply filter, 12.6 ohm and 20 pF
 * The output stage's RF current on VDD reached the tuned load and added
@@ -69,15 +90,4 @@ xdecp8 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecp9 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecp10 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecp11 VDDP VSSO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads between blocks
-* The drawn array's own wiring comes from its extraction, so G2 and DRN carry
-* only the runs to the pre-driver and to the output network's pads.
-cw_g1 G1 VSS 15f
-cw_g2 G2 VSS 15f
-cw_drn DRN VSSO 20f
-cw_vbn VBN VSS 10f
-cw_vbp VBP VSS 10f
-cw_rfin RFIN VSS 20f
-cw_rfout RFOUT VSSO 20f
-.ends jewel_drive_open
+.ends jd_vddp_filter

@@ -47,8 +47,11 @@ jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    1.35 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
+jd_outmatch    DRN RFOUT VDD VSS                    1.21 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
                                                     2 f0 in series with 10 pF to RFOUT
+jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
+                                                    ``jewel_drive.sp``, shared with the model's block benches)
+jd_vddp_filter VDD VDDP VSS VSSO                    12.6 ohm from VDD to VDDP, 20 pF from VDDP to VSSO
 ind_q10        P N                                  L with series R = 2 pi 2.0 GHz L / 10
 ============== ==================================== ==================================================================
 

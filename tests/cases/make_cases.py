@@ -18,6 +18,10 @@ TANH_PSAT_DBM = 15.0
 EXPANSION_A = 0.4386
 EXPANSION_PSAT_DBM = 12.5
 
+# stepped drive of the model bench's block runs
+MODEL_F0_HZ = 2.0e9
+MODEL_STEP_PERIODS = 24
+
 # S21 of the two gain ranges
 STEP_FREQS_HZ = np.linspace(1.8e9, 2.2e9, 9)
 TILT_FREQS_HZ = np.linspace(1.8e9, 2.2e9, 5)
@@ -174,6 +178,50 @@ def cases():
         "sparam_wrdata.txt with its last row cut to eight numbers",
         rows[:-1] + [" ".join(rows[-1].split()[:8])],
     )
+
+    # block-simulation output of the model bench, cut short or garbled
+    texts.update(model_cases())
+    return texts
+
+
+def stepped_rows(steps, columns, points_per_period=16):
+    """A stepped 2.0 GHz drive in wrdata form: time, the EMF, then scaled copies."""
+    period = 1 / MODEL_F0_HZ
+    time = np.arange(steps * MODEL_STEP_PERIODS * points_per_period) * period / points_per_period
+    emf = 0.05 * 10 ** (np.floor(time / (MODEL_STEP_PERIODS * period)) / 20) * np.sin(2 * np.pi * MODEL_F0_HZ * time)
+    table = [time, emf] + [0.5 * (k + 1) * emf for k in range(columns - 1)]
+    return [" ".join(f"{value: .6e}" for value in row) for row in zip(*table)]
+
+
+def model_cases():
+    texts = {}
+    texts["model_predrv_tran_short.txt"] = wrdata_text(
+        "pre-driver stepped drive that stopped after two of its steps", stepped_rows(2, 5))
+    rows = stepped_rows(2, 5)[:40]
+    texts["model_back_tran_garbled.txt"] = wrdata_text(
+        "array block stepped drive with an ngspice message among its rows",
+        rows[:20] + ["Warning: singular matrix, check node g2"] + rows[20:])
+    rows = wrdata_rows(WRDATA_FREQS_HZ)
+    fields = rows[1].split()
+    fields[2] = "nan"
+    texts["model_back_sp_nan.txt"] = wrdata_text(
+        "array block S-parameters with a NaN in S11", rows[:1] + [" ".join(fields)] + rows[2:])
+    texts["model_noise_two_rows.txt"] = wrdata_text(
+        "noise table at two frequencies where one was asked for",
+        [" 2.0000000000e+09  2.9962330472e-09", " 2.1000000000e+09  3.0010000000e-09"])
+    texts["model_ngspice_error.log"] = "\n".join([
+        f"# written by {GENERATOR}: ngspice log with an error line",
+        "Circuit: jewel_drive model block back_noise",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "Error: no such vector onoise_spectrum",
+        "Note: Simulation executed from .control section"]) + "\n"
+    texts["model_ngspice_clean.log"] = "\n".join([
+        f"# written by {GENERATOR}: ngspice log of a good run",
+        "Circuit: jewel_drive model block back_noise",
+        "Warning: redefinition of .subckt ind_q10, ignored",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "No. of Data Rows : 1",
+        "Note: Simulation executed from .control section"]) + "\n"
     return texts
 
 

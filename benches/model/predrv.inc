@@ -1,0 +1,14 @@
+* pre-driver with its bias, supply filter and decoupling, G1 to G2
+* The bias core is fed through vbmeter so that its current can be taken off
+* the pre-driver's; the array's block counts it.
+.include ../../circuit/jewel_drive.sp
+.include package.inc
+xpd g1 g1 g2 vbp vddp vss jd_predrv
+xbias vbn vbp vddb vss jd_bias
+vbmeter vdd vddb 0
+xdec vdd vcas_sw vsso jd_decouple
+rcsw vcas_sw vdd 1k
+xfilt vdd vddp vss vsso jd_vddp_filter
+cw_g1 g1 vss 15f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f

@@ -1,0 +1,16 @@
+* pre-driver stepped drive from the input match's Thevenin source into the
+* array block's small-signal input impedance
+.include predrv.inc
+.include drive.inc
+vref ref vss 0
+xsrc src g1 model_source
+xload g2 vsso model_load
+rdc g2 vsso 10meg
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(src) v(g1) v(g2) v(vss) v(vsso) i(vsup) i(vbmeter)
+tran 5p $&tstop 0 10p
+wrdata predrv_tran.txt v(src)-v(vss) v(g1)-v(vss) v(g2)-v(vsso) i(vsup) i(vbmeter)
+.endc

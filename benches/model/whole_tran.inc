@@ -1,0 +1,11 @@
+* the whole driver on transistors, stepped drive as in the p1db bench
+.param pstart=-20 pstep=1 nstep=30 tstep=12n
+.include ../stepped_drive.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(src) v(rfout) i(vsup) v(xdut.g1) v(xdut.g2) v(vss) v(vsso)
+tran 5p 360n 0 10p
+wrdata whole_tran.txt v(src) v(rfout) i(vsup) v(xdut.g1)-v(vss) v(xdut.g2)-v(vsso)
+.endc
