@@ -23,9 +23,10 @@ IMD3_SWEEP_DBM = np.arange(-10.0, 10.01, 1.0)
 BACK_MARGIN_DB = 1.0
 
 
-def terminations(source, load=None):
+def terminations(source, load=None, dc_block=blocks.DC_BLOCK_F):
     """Deck lines for the Thevenin source and, where given, the load between blocks."""
-    lines = blocks.two_terminal("model_source", source) + blocks.two_terminal("model_source_quiet", source, True)
+    lines = (blocks.two_terminal("model_source", source, dc_block=dc_block)
+             + blocks.two_terminal("model_source_quiet", source, True, dc_block))
     if load is not None:
         lines += blocks.two_terminal("model_load", load) + blocks.two_terminal("model_load_quiet", load, True)
     return lines
@@ -43,28 +44,43 @@ def drive(start, steps=STEPS):
 
 def build(runner, corner, vdd):
     """Simulate the blocks in runner's folder and compose the model from them."""
+    # idle currents, so that each block draws the other's through the package
+    runner.start("predrv_op", {"iarray": 0.0})
+    runner.start("back_op", {"ipredrv": 0.0})
+    runner.wait("predrv_op", "back_op")
+    load = {"iarray": blocks.printed(runner.path("back_op.log"), "idle"),
+            "ipredrv": blocks.printed(runner.path("predrv_op.log"), "idle")}
+    predriver_load, array_load = {"iarray": load["iarray"]}, {"ipredrv": load["ipredrv"]}
+
     runner.start("inmatch_sp")
-    runner.start("predrv_sp")
-    runner.start("back_sp")
+    runner.start("predrv_sp", predriver_load)
+    runner.start("back_sp", array_load)
     runner.wait("inmatch_sp", "predrv_sp", "back_sp")
     inmatch = blocks.sparams(runner.path("inmatch_sp.txt"))
     predriver = blocks.sparams(runner.path("predrv_sp.txt"))
     array = {"high": blocks.sparams(runner.path("back_sp_hi.txt")),
              "low": blocks.sparams(runner.path("back_sp_lo.txt"))}
 
-    # Thevenin sources and loads between the blocks at f0
+    # Thevenin sources and loads between the blocks at f0, and the DC block
+    # behind each source from its impedance at 10 MHz
     g1_transfer, g1_source = thevenin(inmatch, F0)
     g2_load = input_impedance(array["high"], F0)
     g2_source = thevenin(predriver, F0, g1_source)[1]
+    g1_low = thevenin(blocks.sparams(runner.path("inmatch_sp_lf.txt")), blocks.LOW_HZ)[1]
+    g2_low = thevenin(blocks.sparams(runner.path("predrv_sp_lf.txt")), blocks.LOW_HZ, g1_low)[1]
+    g1_block = blocks.dc_capacitance(g1_low, blocks.LOW_HZ)
+    g2_block = blocks.dc_capacitance(g2_low, blocks.LOW_HZ)
     g1_start = source_emf(PIN_START_DBM) * abs(g1_transfer)
     g2_start = (g1_start * abs(voltage_gain(predriver, g1_source, g2_load))
                 * abs((g2_load + g2_source) / g2_load) * 10 ** (-BACK_MARGIN_DB / 20))
 
     # large signal and noise
-    runner.start("predrv_tran", drive(g1_start), terminations(g1_source, g2_load))
-    runner.start("back_tran", drive(g2_start, STEPS + 2 * int(BACK_MARGIN_DB)), terminations(g2_source))
-    runner.start("predrv_noise", lines=terminations(g1_source, g2_load))
-    runner.start("back_noise", lines=terminations(g2_source))
+    runner.start("predrv_tran", {**drive(g1_start), **predriver_load},
+                 terminations(g1_source, g2_load, g1_block))
+    runner.start("back_tran", {**drive(g2_start, STEPS + 2 * int(BACK_MARGIN_DB)), **array_load},
+                 terminations(g2_source, dc_block=g2_block))
+    runner.start("predrv_noise", predriver_load, terminations(g1_source, g2_load, g1_block))
+    runner.start("back_noise", array_load, terminations(g2_source, dc_block=g2_block))
     runner.wait("predrv_tran", "back_tran", "predrv_noise", "back_noise")
 
     predriver_steps, predriver_means = blocks.stepped(runner.path("predrv_tran.txt"), "predrv_tran")
@@ -77,8 +93,8 @@ def build(runner, corner, vdd):
         predriver_curve=blocks.curve(predriver_steps, "g2"),
         array_curve=blocks.curve(array_steps, "rfout"),
         predriver_supply=Supply(np.abs(predriver_steps["src"]),
-                                vdd * -(predriver_means["isup"] + predriver_means["ibias"])),
-        array_supply=Supply(np.abs(array_steps["src"]), vdd * -array_means["isup"]),
+                                vdd * (-predriver_means["isup"] - predriver_means["ibias"] - load["iarray"])),
+        array_supply=Supply(np.abs(array_steps["src"]), vdd * (-array_means["isup"] - load["ipredrv"])),
         predriver_noise_v=float(blocks.single(runner.path("predrv_noise.txt"), 2)[0]),
     )
     for range_name, tag in (("high", "hi"), ("low", "lo")):
@@ -88,8 +104,10 @@ def build(runner, corner, vdd):
     model.sources = {
         "corner": corner,
         "simulations": {name: f"{name}.sp" for name in
-                        ("inmatch_sp", "predrv_sp", "back_sp", "predrv_tran", "back_tran",
-                         "predrv_noise", "back_noise")},
+                        ("predrv_op", "back_op", "inmatch_sp", "predrv_sp", "back_sp", "predrv_tran",
+                         "back_tran", "predrv_noise", "back_noise")},
+        "idle_a": load,
+        "dc_block_f": {"g1": g1_block, "g2": g2_block},
         "g1_source_ohm": [g1_source.real, g1_source.imag],
         "g2_load_ohm": [g2_load.real, g2_load.imag],
         "g2_source_ohm": [g2_source.real, g2_source.imag],

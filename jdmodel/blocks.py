@@ -1,6 +1,7 @@
 """Block simulations for the model: decks, ngspice runs and their tables."""
 
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -12,6 +13,7 @@ from jdmeas.transient import tone_phasor
 from .curves import Curve
 
 F0 = 2.0e9
+LOW_HZ = 10e6
 SETTLE_PERIODS = 16
 MINIMUM_STEPS = 10
 DC_BLOCK_F = 100e-12
@@ -77,11 +79,12 @@ class Runner:
         return os.path.join(self.folder, name)
 
 
-def two_terminal(name, impedance, quiet=False):
+def two_terminal(name, impedance, quiet=False, dc_block=DC_BLOCK_F):
     """Subcircuit lines of a series R with L or C that has the given impedance at f0.
 
-    An inductive one has a 100 pF DC block, and its L makes up for the block's
-    reactance, so that the port keeps its own bias. A quiet one has a
+    An inductive one has dc_block in series, and its L makes up for the
+    block's reactance, so that the port keeps its own bias and its bias moves
+    at the rate that the circuit's own DC block sets. A quiet one has a
     noiseless resistor.
     """
     omega = 2 * np.pi * F0
@@ -89,12 +92,30 @@ def two_terminal(name, impedance, quiet=False):
         raise SimulationError(f"{name}: {impedance:.4g} ohm has no positive real part at f0")
     noisy = " noisy=0" if quiet else ""
     lines = [f".subckt {name} p n", f"r1 p m {impedance.real:.9g}{noisy}"]
-    if impedance.imag > 0:
-        lines += [f"l1 m k {(impedance.imag + 1 / (omega * DC_BLOCK_F)) / omega:.9g}",
-                  f"c1 k n {DC_BLOCK_F:.9g}"]
+    inductive = impedance.imag + 1 / (omega * dc_block)
+    if inductive > 0:
+        lines += [f"l1 m k {inductive / omega:.9g}", f"c1 k n {dc_block:.9g}"]
     else:
-        lines += [f"c1 m n {-1.0 / (omega * min(impedance.imag, -1 / (omega * DC_BLOCK_F))):.9g}"]
+        lines += [f"c1 m n {-1.0 / (omega * impedance.imag):.9g}"]
     return lines + [f".ends {name}"]
+
+
+def printed(path, name):
+    """A value that ngspice's print wrote to a log as 'name = number'."""
+    pattern = re.compile(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$")
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = pattern.match(line.strip())
+            if match:
+                return float(match.group(1))
+    raise SimulationError(f"{path}: {name} was not printed")
+
+
+def dc_capacitance(impedance, freq_hz):
+    """Series capacitance of a port from its impedance at a low frequency."""
+    if not impedance.imag < 0:
+        raise SimulationError(f"{impedance:.4g} ohm at {freq_hz:.3g} Hz is not capacitive")
+    return -1.0 / (2 * np.pi * freq_hz * impedance.imag)
 
 
 def check_log(path, status):

@@ -12,4 +12,6 @@ set wr_singlescale
 op
 sp lin 111 0.5e9 6e9
 wrdata inmatch_sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 1 10e6 10e6
+wrdata inmatch_sp_lf.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc

@@ -10,4 +10,8 @@ set wr_singlescale
 op
 sp lin 111 0.5e9 6e9
 wrdata predrv_sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* 10 MHz, where the output impedance is the DC block's
+sp lin 1 10e6 10e6
+wrdata predrv_sp_lf.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc

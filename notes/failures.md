@@ -145,3 +145,14 @@ After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.
 ## Smaller C_H against the drawing's met1 spacing
 
 To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. Next: move the C_H tap in the cell drawing so that a smaller MIM fits.
+
+## Model OP1dB above the transistors
+
+The model is built from three blocks cut at G1 and G2, and is compared with its own stepped-drive run of the whole driver. Attempts at tt with `signoff sim signoff/jewel_drive.toml model --corner tt`, the whole driver giving OP1dB 13.51 dBm:
+
+1. Cut referenced to the board's ground: OP1dB 14.06 dBm (0.55 dB high), and the model's step 11.14 to 11.21 dB against 11.62 to 11.93 dB from the whole driver's S-parameters. The array block's 50 ohm port at G2 added the VSSO bond's bounce to every cell's Vgs, as in the array step failure above. Fix: the cut at G1 is referenced to VSS and the one at G2 to VSSO, where the pre-driver's return and the array's sources sit.
+2. Referenced cut: S21 15.0 dB against 14.9 dB, step 11.95 to 12.04 dB, OP1dB 14.03 dBm (0.52 dB high). A run of the whole driver with G2 saved showed that the pre-driver block predicts the G2 swing within 0.22 dB at every step, but that the array block gives 0.3 dB more RFOUT for the same G2 swing at -20 dBm and 0.9 dB more at -8 dBm, where the class-AB array expands.
+3. The pre-driver's source impedance matched at 2 f0 as well (90 + j33 ohm, a series R and L with a tank at 2 f0): 14.04 dBm. The second-harmonic source impedance was not the cause.
+4. The G2 bias settles through Rb against the DC block, and at 12 ns a step it is still moving in the whole driver (5 mV down over the first ten steps), where the DC block is 14.5 pF. The source in the array block had a 100 pF block, five times slower. With the source's DC block taken from the pre-driver's own output impedance at 10 MHz (14.5 pF), and each block drawing the other's idle current through the package, OP1dB is 13.86 dBm, 0.35 dB high. The PAE of that run read 20.6 % against 23.7 % because both blocks counted the idle current that each draws for the other. Fix: each block's DC power leaves out the current that it draws for the other.
+
+Bench failures met on the way: a 1 F DC block in series with the source stopped the transient with "timestep too small", an `.if` in a deck body made ngspice drop the PDK's parameters ("Undefined parameter [rrdl]"), and a 1 fH inductor standing for a short made the run stiff. The sources and loads between the blocks are now subcircuits that the model bench writes, a series R with a C, or with an L and the DC block.
