@@ -7,7 +7,7 @@ LONG := runs/long.toml
 BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop
 TYPICAL := build/typical
 
-.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full records plots runs
+.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full records datasheet runs
 
 all: typical
 
@@ -56,9 +56,11 @@ mismatch300: deps layout
 
 ground_sweep: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvss=0.15n,0.5n,1n --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
+	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvss=0.15n,0.3n,0.5n,1n --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
+	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvdd=0.5n,1n,2n,3n --out build/runs/supply_sweep > build/runs-supply_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-supply_sweep.log
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log
+	cp build/runs-supply_sweep.log runs/ground_sweep/supply_sim.log
 
 toggle_full: deps layout
 	mkdir -p build
@@ -72,7 +74,7 @@ RECORD_FILES := model_curve.csv whole_curve.csv model_imd3.csv model_sparam_hi.c
 
 records: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold --out build/runs/records > build/runs-records.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-records.log
+	signoff sim $(CONFIG) model -j 2 --corner tt,ss_hot,ss_cold,ff_cold --out build/runs/records > build/runs-records.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-records.log
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		mkdir -p runs/records/$$corner; \
 		for file in $(RECORD_FILES); do cp build/runs/records/spec/model/$$corner/$$file runs/records/$$corner/ || exit 1; done; \
@@ -80,6 +82,8 @@ records: deps layout
 	cp build/runs-records.log runs/records/sim.log
 	cp build/runs/records/spec/table.md runs/records/table.md
 
-# datasheet plots from the last whole signoff run
-plots: deps
-	$(PYTHON) tools/datasheet_plots.py build/signoff/jewel_drive
+# datasheet and its plots from the last signoff run of both configurations
+# and the records under runs/ (make test, then make toggle_full)
+datasheet: deps
+	$(PYTHON) tools/datasheet_plots.py build/signoff/jewel_drive doc
+	$(PYTHON) tools/datasheet.py build/signoff/jewel_drive build/signoff/jd_array doc/datasheet.md

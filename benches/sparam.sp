@@ -1,10 +1,10 @@
 jewel_drive S-parameters, both ranges, idle and raised array bias
 .include ../circuit/jewel_drive.sp
-.param rng=1 iraise=0 lvss=0.15n
+.param rng=1 iraise=0 lvss=0.15n lvdd=1n
 
 * supply and return through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
+xlvdd sup vdd ind_q10 l={lvdd}
 xlvss vss 0 ind_q10 l={lvss}
 xlvsso vsso 0 ind_q10 l={lvss}
 

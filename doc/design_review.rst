@@ -48,12 +48,13 @@ First review
      - major
      - A shared VSS inductance degenerates the array and moves the step.
      - Benches return VSS through 0.15 nH and VDD through 1 nH.
-     - Every bench has the package. ``make ground_sweep`` (``runs/ground_sweep``):
-       the step is 11.86 to 12.29 dB at 0.15 nH, 12.53 to 13.36 dB at 0.5 nH
-       and 12.90 to 14.35 dB at 1 nH, and K falls under 1 at 0.5 nH. In this
-       design the bond wire feeds the load current back to the input and
-       widens the step, so the datasheet must state 0.15 nH as the most the
-       assembly may have.
+     - Every bench has the package. ``make ground_sweep`` (``runs/ground_sweep``),
+       on the final circuits with the two ground bonds swept together at tt:
+       the step is 11.62 to 11.93 dB at 0.15 nH, 11.36 to 11.84 dB at 0.3 nH
+       and 11.07 to 11.71 dB at 0.5 nH, where K falls to 0.99. With the split
+       grounds the bond narrows the step (on the first cut's one ground it
+       widened it), and the datasheet states 0.15 nH as the most the assembly
+       may have. The VDD bond moves the step by less than 0.1 dB up to 3 nH.
    * - R3
      - major
      - The pre-driver had no bias node, and its thin-oxide drain swung past

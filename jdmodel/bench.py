@@ -12,8 +12,7 @@ from jdmeas import dbm_to_w, p1db, pae_pct, w_to_dbm
 from . import blocks
 from .blocks import Runner, SimulationError
 from .curves import CurveError, fit_rapp, fit_saleh_phase
-from .driver import (BAND_HZ, F0, R0, RANGES, DriverModel, Supply, input_impedance, op1db_error_db,
-                     point, source_emf, thevenin)
+from .driver import F0, R0, DriverModel, Supply, input_impedance, op1db_error_db, point, source_emf, thevenin
 
 PIN_START_DBM = -20.0
 STEPS = 30
@@ -116,11 +115,11 @@ def build(runner, corner, vdd):
 
 
 def transistors(runner, vdd):
-    """Pin, Pout and DC power of each step of the whole driver's stepped drive."""
+    """Pin, Pout, DC power and G2 phasor of each step of the whole driver's stepped drive."""
     steps, means = blocks.stepped(runner.path("whole_tran.txt"), "whole_tran")
     pin = w_to_dbm(np.abs(steps["src"]) ** 2 / (8 * R0))
     pout = w_to_dbm(np.abs(steps["rfout"]) ** 2 / (2 * R0))
-    return pin, pout, vdd * -means["isup"]
+    return pin, pout, vdd * -means["isup"], steps["g2"]
 
 
 def write_csv(path, header, rows):
@@ -130,9 +129,14 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def report(model, folder, pin_tr, pout_tr, pdc_tr):
+def report(model, folder, pin_tr, pout_tr, pdc_tr, g2_tr):
     ip1, op1 = model.p1db()
     ip1_tr, op1_tr = p1db(pin_tr, pout_tr)
+
+    # where the two differ: the G2 swing that the pre-driver block predicts, up to 3 dB past IP1dB
+    upto = pin_tr <= ip1_tr + 3.0
+    g2_error = 20 * np.log10(np.abs(model.g2_voltage(source_emf(pin_tr[upto]))) / np.abs(g2_tr[upto]))
+    print(f"g2_err_max_db = {np.max(np.abs(g2_error)):.4f}")
     print(f"op1db_dbm = {op1:.4f}")
     print(f"op1db_tr_dbm = {op1_tr:.4f}")
     print(f"op1db_err_db = {op1db_error_db(op1, op1_tr):.4f}")
@@ -209,6 +213,9 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+
+    # which view of the array this run simulates
+    print(f"array_wire_caps = {blocks.wire_capacitors(os.environ['SIGNOFF_NETLIST'])}")
 
     # the whole driver runs beside the blocks and shares nothing with them
     runner.start("whole_tran")

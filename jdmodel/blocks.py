@@ -118,6 +118,23 @@ def dc_capacitance(impedance, freq_hz):
     return -1.0 / (2 * np.pi * freq_hz * impedance.imag)
 
 
+def wire_capacitors(netlist, cell="jd_array"):
+    """Capacitors in a cell's subcircuit of the run's netlist: zero for a schematic, many for an extraction."""
+    count, inside = 0, False
+    with open(netlist, errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                inside = True
+            elif inside and words[0].lower() == ".ends":
+                return count
+            elif inside and words[0][0] in "Cc":
+                count += 1
+    raise SimulationError(f"{netlist}: no subcircuit {cell}")
+
+
 def check_log(path, status):
     """Raise on a non-zero exit or an error line in an ngspice log."""
     with open(path, errors="replace") as handle:

@@ -25,7 +25,6 @@ PIN_START_DBM = -20.0
 PIN_GRID_DB = 0.1
 REFERENCE_SPAN_DB = 2.0
 BAND_HZ = [1.9e9, 1.95e9, 2.0e9, 2.05e9, 2.1e9]
-RANGES = ("high", "low")
 
 
 def source_emf(pin_dbm, r0=R0):
@@ -123,6 +122,10 @@ class DriverModel:
         g2 = self.predriver_curve(g1)
         g2_emf = g2 * (self.g2_load + self.g2_impedance) / self.g2_load
         return g1, g2_emf, self.array_curve(g2_emf)
+
+    def g2_voltage(self, emf):
+        """G2 phasor for a source EMF phasor at RFIN, into the array block's small-signal load."""
+        return self.predriver_curve(np.asarray(emf, dtype=complex) * self.g1_transfer)
 
     def output(self, emf):
         """RFOUT phasor for a source EMF phasor at RFIN, behind 50 ohm."""

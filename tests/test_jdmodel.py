@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from jdmodel import Curve, fit_rapp, fit_saleh_phase, op1db_error_db, rapp, saleh_phase
-from jdmodel.blocks import Runner, SimulationError, check_log, single, sparams, stepped
+from jdmodel.blocks import Runner, SimulationError, check_log, single, sparams, stepped, wire_capacitors
 from jdmodel.curves import CurveError, curve_from_function
 from jdmodel.driver import PIN_GRID_DB, compression, source_emf
 from jdmodel.twotone import amplitude_for_tone_power, envelope_tones, imd3_dbc
@@ -172,3 +172,12 @@ def test_clean_log_passes(cases_dir):
 def test_runner_needs_signoff_files(tmp_path):
     with pytest.raises(SimulationError, match="runs under signoff"):
         Runner(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path))
+
+
+def test_wire_capacitors_of_an_extraction(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt jd_array G2 DRN\nX0 DRN G2 cap\nCw0 DRN G2 1e-15\nCw1 DRN 0 2e-15\n.ends\n"
+                       ".subckt jd_stab DRN G2\nC1 DRN G2 1e-12\n.ends\n")
+    assert wire_capacitors(netlist) == 2
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        wire_capacitors(netlist, "jd_cell")

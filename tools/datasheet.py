@@ -20,6 +20,10 @@ TEST_RUN = "`make test` (signoff run)"
 EXTRACTED = "extracted array"
 MODEL = "model"
 
+# Under this, most of the two-tone envelope lies below the lowest drive step
+# of the block runs, where the model holds that step's gain.
+IMD3_LOWEST_DBM = -6
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -73,15 +77,22 @@ def number(value, digits=2):
 
 
 def characteristic(run, label, conditions, bench, name, limit, unit, source, typical="first",
-                   corners=CORNERS, digits=2, run_name=TEST_RUN):
-    """A row of the electrical table: least and greatest over the corners, and the value at tt."""
-    every = []
-    for corner in corners:
-        every += run.values(bench, name, corner)
+                   corners=CORNERS, digits=2, run_name=TEST_RUN, least=None, greatest=None):
+    """A row of the electrical table: least and greatest over the corners, and the value at tt.
+
+    least and greatest name other figures of the bench for the two ends, where
+    the bench prints them apart (the low range's band edges).
+    """
+    def every(figure):
+        values = []
+        for corner in corners:
+            values += run.values(bench, figure, corner)
+        return values
+
     at_tt = run.values(bench, name, "tt")
     pick = {"first": at_tt[0], "middle": at_tt[len(at_tt) // 2], "min": min(at_tt), "max": max(at_tt)}
-    cells = [label, conditions, number(min(every), digits), number(pick[typical], digits),
-             number(max(every), digits), limit, unit, source, run_name]
+    cells = [label, conditions, number(min(every(least or name)), digits), number(pick[typical], digits),
+             number(max(every(greatest or name)), digits), limit, unit, source, run_name]
     if len(corners) == 1:
         cells[2] = cells[4] = ""
     return "| " + " | ".join(cells) + " |"
@@ -182,12 +193,91 @@ def imd3_table(run):
                 rows.setdefault(float(record["pout_tone_dbm"]), {})[corner] = float(record["imd3_dbc"])
     lines = ["| output per tone (dBm) | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for tone in sorted(rows):
-        if tone % 2:
+        if tone % 2 or tone < IMD3_LOWEST_DBM:
             continue
         cells = [number(rows[tone][corner], 1) if corner in rows[tone] else "beyond the curve"
                  for corner in CORNERS]
         lines.append(f"| {tone:.0f} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def bond_table(paths):
+    """Step, S21 and K against each bond's inductance, from the summary lines of the sweep records."""
+    lines = ["| bond | inductance | S21, high range (dB) | gain step (dB) | least K | S11, worst (dB) | rows |",
+             "|---|---|---|---|---|---|---|"]
+    largest = {}
+    pattern = re.compile(r"^sparam tt (lvss|lvdd)=([0-9.]+n): (.*)$")
+    names = {"lvss": "VSS and VSSO", "lvdd": "VDD"}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such record; run make ground_sweep")
+        found = 0
+        with open(path) as handle:
+            for line in handle:
+                match = pattern.match(line.strip())
+                if not match:
+                    continue
+                found += 1
+                figures = dict(item.split("=") for item in match.group(3).split(", "))
+                ends = {key: [float(value) for value in figures[key].split("..")]
+                        for key in ("gain_db", "step_db", "k_min", "s11_db")}
+                met = (ends["gain_db"][0] >= 12 and 11.4 <= ends["step_db"][0] and ends["step_db"][-1] <= 12.6
+                       and ends["k_min"][0] > 1)
+                if met and match.group(1) not in largest.get("failed", set()):
+                    largest[match.group(1)] = match.group(2)
+                elif not met:
+                    largest.setdefault("failed", set()).add(match.group(1))
+                lines.append(f"| {names[match.group(1)]} | {match.group(2)}H | "
+                             f"{ends['gain_db'][0]:.2f} to {ends['gain_db'][-1]:.2f} | "
+                             f"{ends['step_db'][0]:.2f} to {ends['step_db'][-1]:.2f} | {ends['k_min'][0]:.2f} | "
+                             f"{ends['s11_db'][-1]:.2f} | {'met' if met else 'missed'} |")
+        if not found:
+            raise DatasheetError(f"{path}: no sweep summary lines")
+    limits = [f"{largest[key]}H on {names[key]}" for key in ("lvss", "lvdd") if key in largest]
+    text = ("The largest swept inductance at which S21, the gain step and K still meet their rows is "
+            + " and ".join(limits) + ".") if limits else "No swept inductance met every row."
+    return "\n".join(lines) + "\n\n" + text
+
+
+def read_curve(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file")
+    with open(path) as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        raise DatasheetError(f"{path}: holds no rows")
+    return [(float(record["pin_dbm"]), float(record["gain_db"])) for record in records]
+
+
+def agreement_table(run):
+    """The model's OP1dB and gain against its own transistor run, corner by corner."""
+    lines = ["| corner | OP1dB, transistors (dBm) | OP1dB, model (dBm) | difference (dB) | "
+             "largest gain difference (dB) | at Pin (dBm) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        folder = os.path.join(run.folder, "spec", "model", corner)
+        transistors = read_curve(os.path.join(folder, "whole_curve.csv"))
+        model = read_curve(os.path.join(folder, "model_curve.csv"))
+        model_pin = [pin for pin, _ in model]
+        model_gain = [gain for _, gain in model]
+        worst = (0.0, None)
+        for pin, gain in transistors:
+            if model_pin[0] - 1e-9 <= pin <= model_pin[-1] + 1e-9:
+                difference = interpolate(pin, model_pin, model_gain) - gain
+                if abs(difference) > abs(worst[0]):
+                    worst = (difference, pin)
+        lines.append(f"| {corner} | {number(run.one('model', 'op1db_tr_dbm', corner))} | "
+                     f"{number(run.one('model', 'op1db_dbm', corner))} | "
+                     f"{number(run.one('model', 'op1db_dbm', corner) - run.one('model', 'op1db_tr_dbm', corner))} | "
+                     f"{worst[0]:+.2f} | {worst[1]:.0f} |")
+    return "\n".join(lines)
+
+
+def interpolate(x, xs, ys):
+    for k in range(1, len(xs)):
+        if x <= xs[k]:
+            fraction = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+            return ys[k - 1] + fraction * (ys[k] - ys[k - 1])
+    return ys[-1]
 
 
 def array_area(folder):
@@ -216,9 +306,8 @@ def electrical(run):
         "|---|---|---|---|---|---|---|---|---|",
         row("S21, high range", "1.9 to 2.1 GHz, typ at 2.0 GHz", sp, "gain_db", "at least 12", "dB",
             EXTRACTED, typical="middle"),
-        row("S21, low range", "1.9 to 2.1 GHz, typ at 2.0 GHz", sp, "gain_lo_min_db", "", "dB", EXTRACTED)
-        .replace("| " + number(run.one(sp, "gain_lo_min_db", "tt")) + " |",
-                 "| " + number(run.one(sp, "gain_lo_db", "tt")) + " |", 1),
+        row("S21, low range", "1.9 to 2.1 GHz, typ at 2.0 GHz", sp, "gain_lo_db", "", "dB", EXTRACTED,
+            least="gain_lo_min_db", greatest="gain_lo_max_db"),
         row("gain step", "1.9 to 2.1 GHz, typ at 2.0 GHz", sp, "step_db", "11.4 to 12.6", "dB", EXTRACTED,
             typical="middle"),
         row("S11, worst range", "1.9 to 2.1 GHz", sp, "s11_db", "at most -10 (stretch)", "dB", EXTRACTED,
@@ -259,7 +348,7 @@ def electrical(run):
     ])
 
 
-TEMPLATE = """<!-- Generated by tools/datasheet.py from {run}, {array_run}, runs/toggle_full and signoff/pending. Edit the script, not this file. -->
+TEMPLATE = """<!-- Generated by tools/datasheet.py from {run}, {array_run}, runs/toggle_full, runs/ground_sweep and signoff/pending. Edit the script, not this file. -->
 # jewel-drive
 
 jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It has two gain ranges 12 dB apart, selected by the pin RANGE, and at least 12 dB of gain in the high range. A resistive-feedback pre-driver drives an output array of sixteen cascode cells biased deep in class AB. Four cells are always on and twelve switch with RANGE, and the array's drain sees a class-J load (Ropt (1 + j), Ropt near 20 ohm) with a capacitive second-harmonic termination.
@@ -291,11 +380,13 @@ jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the
 | VDD bond | 1 nH, Q 10 |
 | VSS and VSSO bonds | 0.15 nH each, Q 10, one bond each |
 
-The bond inductances are limits of the assembly. The ground sweep (`make ground_sweep`) showed the gain step rising past 12.6 dB with 0.5 nH on the ground bonds, so more than 0.15 nH is outside the design.
+The bond inductances are limits of the assembly. `make ground_sweep` runs the S-parameter bench at tt with the two ground bonds swept together and then with the VDD bond swept, the other bonds at their values above. "Rows" says whether S21 (at least 12 dB), the step (11.4 to 12.6 dB) and K (above 1) are all met.
+
+{bonds}
 
 ## Electrical characteristics
 
-Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure comes from the one `make test` run named at the top of this file.
+Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The bond sweep above and the stress under a RANGE toggle below come from the make targets that they name.
 
 {electrical}
 
@@ -313,11 +404,15 @@ Output noise comes from `.noise` on the blocks at 2.0 GHz and is an estimate, be
 
 ![IMD3 of the model against output power per tone](imd3.png)
 
-The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. A Rapp fit of the whole driver misses by {rapp_rms:.2f} dB rms at tt, because the class-AB array expands by about 2 dB before it compresses, so the tables are used.
+The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. The model bench runs the whole driver's stepped drive on transistors beside the blocks, and the table below compares the two. The row `model_op1db` holds the difference to 0.5 dB at tt. The gain differs most in the expansion near -10 dBm, where the array block alone expands a little more than it does behind the pre-driver.
+
+{agreement}
+
+A Rapp fit of the whole driver misses by {rapp_rms:.2f} dB rms at tt, because the class-AB array expands by about 2 dB before it compresses, so the tables are used.
 
 ## Two-tone IMD3
 
-IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the larger third-order product against the weaker tone. The model is memoryless, so the bias networks are taken to follow the 1 MHz envelope as they follow each drive step.
+IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the larger third-order product against the weaker tone. The model is memoryless, so the bias networks are taken to follow the 1 MHz envelope as they follow each drive step. The table starts at {imd3_lowest} dBm a tone, because under that most of the envelope lies below the lowest drive step of the block runs, where the model holds that step's gain. The dip near 4 to 7 dBm a tone lies where the gain turns from expansion to compression, and it moves with the corner. "Beyond the curve" marks tones whose envelope peak lies past the highest drive step.
 
 {imd3}
 
@@ -339,6 +434,11 @@ These rows are unmet or not built at this run, and are printed as such by every 
 |---|---|
 {pending}
 """
+
+
+def shown(folder):
+    """A run folder as the project names it, build/signoff/NAME, wherever the clone was."""
+    return "/".join(os.path.normpath(os.path.abspath(folder)).split(os.sep)[-3:])
 
 
 def main():
@@ -366,11 +466,13 @@ def main():
         rapp_rms = json.load(handle)["rapp"]["rms_db"]
 
     text = TEMPLATE.format(
-        run=os.path.relpath(run.folder, ROOT), array_run=os.path.relpath(array_run, ROOT),
+        run=shown(run.folder), array_run=shown(array_run),
         electrical=electrical(run), sigma30=sigma[0], sigma300=sigma300, rapp_rms=rapp_rms,
         imd3=imd3_table(run), stress=stress, toggle_corner=toggle_corner, test_run=TEST_RUN,
         dip=max(toggle["vdd_dip_fall_mv"], toggle["vdd_dip_rise_mv"]), area=area,
-        array_verdict=verdict, pending=pending_rows())
+        array_verdict=verdict, pending=pending_rows(), imd3_lowest=IMD3_LOWEST_DBM,
+        agreement=agreement_table(run),
+        bonds=bond_table([os.path.join(ROOT, "runs", "ground_sweep", name) for name in ("sim.log", "supply_sim.log")]))
     with open(out, "w") as handle:
         handle.write(text)
 

@@ -140,7 +140,7 @@ After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.
 
 ## PAE at the crossing of slow transistors and low passives
 
-`make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. Not mended yet: the case is on the pending list.
+`make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. On the final circuits, with the drawn 6.91 um C_H and the 1.21 nH choke, the same crossing gives 13.55 % at 9.60 dBm, with 64.5 mW of DC power at the 1 dB point (28.5 mA in the array and 8.9 mA in the pre-driver). Not mended yet: the case is on the pending list.
 
 ## Smaller C_H against the drawing's met1 spacing
 
