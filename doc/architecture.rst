@@ -76,9 +76,13 @@ The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
 ================= ======================== =========================================
 harmonic          target                   as built (``classj``, tt, extracted array)
 ================= ======================== =========================================
-f0 = 2.0 GHz      Ropt (1 + j)             19.7 + j17.8 ohm
-2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    2.3 - j21.4 ohm
+f0 = 2.0 GHz      Ropt (1 + j)             19.9 + j17.3 ohm
+2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    1.56 - j17.4 ohm
 ================= ======================== =========================================
+
+The reactance at 2 f0 is short of its target because the drawn wiring adds
+drain capacitance, and the smaller C_H that restored it broke a met1 spacing
+rule in the drawing (``notes/failures.md``), so it is on the pending list.
 
 The choke resonates the drain capacitance (cells, C_H and wiring) and gives
 the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the
@@ -156,6 +160,34 @@ extracted array (capacitance only), and the other blocks stay schematics with
 estimated wire loads between blocks. VCAS_SW needs about 20 pF to hold the
 switched cascodes' gates at RF ground: 4.1 pF is drawn in the array and 16 pF
 sits beside it in ``jewel_drive_open`` (not drawn yet), on the port VCAS_SW.
+
+Behavioural model
+-----------------
+
+``jdmodel`` cuts the chain at G1 and G2 into three blocks: the input match,
+the pre-driver with the bias core and the VDDP filter, and the array with
+``jd_stab`` and the output network. The cut at G1 is referenced to VSS and the
+one at G2 to VSSO, because the pre-driver's return and the array's sources sit
+there. A cut referenced to the board's ground put the VSSO bond's bounce on
+every cell's Vgs and read the step 0.5 dB low.
+
+Each block is simulated alone through the corner's netlists
+(``benches/model``): its S-parameters from 0.5 to 6 GHz, a stepped drive at
+2.0 GHz and ``.noise`` at 2.0 GHz. The input match gives an exact Thevenin
+source at G1. The pre-driver is driven from it into the array block's
+small-signal input impedance, and its G2 voltage is turned into the EMF
+behind its own output impedance. The array block is driven from that EMF
+through the same impedance, so its own large-signal input impedance is in its
+curve. Two details matter for OP1dB. The source's DC block is taken from the
+pre-driver's output impedance at 10 MHz (14.5 pF), because the G2 bias settles
+through Rb against it and is still moving during each 12 ns drive step. And
+each block draws the other's idle current through the package.
+
+The model composes the blocks' tables (gain and phase against drive level, in
+dB), never a fit of the whole driver's curve. The model bench runs the whole
+driver's stepped drive on transistors beside the blocks and prints the OP1dB
+of both. Two tones 1 MHz apart are run through the composed AM-AM and AM-PM as
+an envelope, which assumes that the bias networks follow the envelope.
 
 Changes from the planned architecture
 -------------------------------------

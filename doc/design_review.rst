@@ -147,8 +147,11 @@ Second reading of the plan
      - op1db_err_db must be the absolute difference between the model's and
        the transistors' OP1dB, and the model bench must be tested with the
        model both high and low.
-     - Not built yet: the model and its bench are on the pending list with
-       this rule.
+     - ``jdmodel.op1db_error_db`` returns the absolute difference, and
+       ``tests/test_jdmodel.py::test_op1db_error_is_absolute`` runs it with the
+       model 0.3 dB high and 0.3 dB low. The model bench prints it as
+       op1db_err_db: 0.35 dB at typical in ``make test``, with the model high
+       (13.86 against 13.51 dBm).
 
 Review of the architecture as built
 -----------------------------------

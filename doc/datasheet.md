@@ -156,6 +156,8 @@ Peak voltage across each device and MIM, from the stepped drive up to 6 dB past 
 
 ## Area and external parts
 
+![jd_array as drawn](jd_array.png)
+
 The drawn array (jd_array) is 18830 um2 (signoff run signoff/jd_array.toml, PASS). The inductors are lumped with a Q of 10 and sit outside the drawn core: 1.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.21 nH as the drain choke and 1.0 nH in the 2 f0 trap.
 
 ## Open items
