@@ -2,7 +2,7 @@
 .subckt jd_outmatch DRN RFOUT VDD VSS
 
 * choke, resonates the drain capacitance and gives the inductive half of Ropt (1 + j)
-xlch VDD DRN ind_q10 l=1.21n
+xlch VDD DRN ind_q10 l=1.30n
 
 * series tank at 2 f0, isolates the load from the drain at the second harmonic
 xlt DRN mid ind_q10 l=1.0n
