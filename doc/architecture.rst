@@ -47,7 +47,7 @@ jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    1.21 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
+jd_outmatch    DRN RFOUT VDD VSS                    1.30 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
                                                     2 f0 in series with 10 pF to RFOUT
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
                                                     ``jewel_drive.sp``, shared with the model's block benches)
@@ -76,13 +76,16 @@ The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
 ================= ======================== =========================================
 harmonic          target                   as built (``classj``, tt, extracted array)
 ================= ======================== =========================================
-f0 = 2.0 GHz      Ropt (1 + j)             19.9 + j17.3 ohm
-2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    1.56 - j17.4 ohm
+f0 = 2.0 GHz      Ropt (1 + j)             23.6 + j16.9 ohm
+2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    1.42 - j16.8 ohm
 ================= ======================== =========================================
 
 The reactance at 2 f0 is short of its target because the drawn wiring adds
 drain capacitance, and the smaller C_H that restored it broke a met1 spacing
-rule in the drawing (``notes/failures.md``), so it is on the pending list.
+rule in the drawing (``notes/failures.md``), so it is on the pending list. The
+choke is 1.30 nH rather than the 1.21 nH that centres Z(f0) at tt, because
+with low MIM capacitance the drain resonance moved up and took the PAE under
+15 % with slow transistors at 85 C.
 
 The choke resonates the drain capacitance (cells, C_H and wiring) and gives
 the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the

@@ -50,8 +50,8 @@ First review
      - Benches return VSS through 0.15 nH and VDD through 1 nH.
      - Every bench has the package. ``make ground_sweep`` (``runs/ground_sweep``),
        on the final circuits with the two ground bonds swept together at tt:
-       the step is 11.62 to 11.93 dB at 0.15 nH, 11.36 to 11.84 dB at 0.3 nH
-       and 11.07 to 11.71 dB at 0.5 nH, where K falls to 0.99. With the split
+       the step is 11.55 to 11.88 dB at 0.15 nH, 11.28 to 11.77 dB at 0.3 nH
+       and 10.98 to 11.61 dB at 0.5 nH, where K falls to 1.03. With the split
        grounds the bond narrows the step (on the first cut's one ground it
        widened it), and the datasheet states 0.15 nH as the most the assembly
        may have. The VDD bond moves the step by less than 0.1 dB up to 3 nH.
@@ -150,8 +150,8 @@ Second reading of the plan
      - ``jdmodel.op1db_error_db`` returns the absolute difference, and
        ``tests/test_jdmodel.py::test_op1db_error_is_absolute`` runs it with the
        model 0.3 dB high and 0.3 dB low. The model bench prints it as
-       op1db_err_db: 0.35 dB at typical in ``make test``, with the model high
-       (13.86 against 13.51 dBm).
+       op1db_err_db: 0.29 dB at typical in ``make test``, with the model high
+       (13.99 against 13.70 dBm).
 
 Review of the architecture as built
 -----------------------------------

@@ -22,30 +22,30 @@ The figures below come from one `make test` run (`signoff run` on both configura
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 12.98 dB (17.14 at most) | ss_hot, 1.9 GHz | extracted array | met |
-| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.58 to 12.10 dB | ss_hot 2.1 GHz, ff_cold 1.9 GHz | extracted array | met |
-| OP1dB, high range, 2.0 GHz | at least 8 dBm | 10.85 dBm (13.51 at tt) | ss_hot | extracted array | met |
-| PAE at OP1dB | at least 15 % | 17.9 % (23.7 at tt) | ss_hot | extracted array | met |
-| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.13 | ff_cold, high range, raised bias | extracted array | met |
+| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 13.85 dB (17.91 at most) | ss_hot, 1.9 GHz | extracted array | met |
+| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.53 to 12.04 dB | ss_hot 2.1 GHz, ff_cold 1.9 GHz | extracted array | met |
+| OP1dB, high range, 2.0 GHz | at least 8 dBm | 11.36 dBm (13.70 at tt) | ss_hot | extracted array | met |
+| PAE at OP1dB | at least 15 % | 20.9 % (26.5 at tt) | ss_hot | extracted array | met |
+| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 2.22 | ff_cold, high range, raised bias | extracted array | met |
 | quiescent supply power, high range | at most 40 mW | 17.2 mW | tt | extracted array | met |
-| transient gain, whole driver from power-up, at typical | at least 12 dB | 15.54 dB | tt | extracted array | met |
-| transient gain, whole driver from power-up | at least 12 dB | 14.53 dB | ss_hot | extracted array | met |
+| transient gain, whole driver from power-up, at typical | at least 12 dB | 16.35 dB | tt | extracted array | met |
+| transient gain, whole driver from power-up | at least 12 dB | 15.35 dB | ss_hot | extracted array | met |
 | bias start-up after a 1 us and a 1 ms ramp | at most 10 us | 0 us | all corners | extracted array | met |
-| pre-driver loop phase margin, every unity crossing | at least 45 deg | 84.6 deg | ff_cold, low range | extracted array | met |
-| jd_stab loop gain, 0.1 to 6 GHz | at most -6 dB | -23.5 dB | ff_cold, high range, raised bias | extracted array | met |
-| S11, both ranges (stretch) | at most -10 dB | -8.80 dB (-15.2 at tt) | ss_hot | extracted array | missed, on the pending list |
-| model OP1dB against the whole driver on transistors, at typical | at most 0.5 dB | 0.35 dB (0.53 at ss_hot, outside the row) | tt | model | met |
-| model gain step, 1.9 to 2.1 GHz (the project's own row) | 11.4 to 12.6 dB | 11.89 to 12.13 dB | ss_hot, ff_cold | model | met |
-| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | -19.6 dBc (-21.8 at tt) | ss_cold | model | missed, on the pending list |
-| array step, array alone (`signoff run signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.96 to 12.17 dB | ff_cold at most | extracted array | met |
+| pre-driver loop phase margin, every unity crossing | at least 45 deg | 84.7 deg | ff_cold, low range | extracted array | met |
+| jd_stab loop gain, 0.1 to 6 GHz | at most -6 dB | -23.4 dB | ff_cold, high range, raised bias | extracted array | met |
+| S11, both ranges (stretch) | at most -10 dB | -8.81 dB (-15.2 at tt) | ss_hot | extracted array | missed, on the pending list |
+| model OP1dB against the whole driver on transistors, at typical | at most 0.5 dB | 0.29 dB (0.44 at ss_hot, outside the row) | tt | model | met |
+| model gain step, 1.9 to 2.1 GHz (the project's own row) | 11.4 to 12.6 dB | 11.84 to 12.11 dB | ss_hot, ff_cold | model | met |
+| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | -19.5 dBc (-21.8 at tt) | ss_cold | model | missed, on the pending list |
+| array step, array alone (`signoff run signoff/jd_array.toml`) | 11.4 to 12.6 dB | 11.91 to 12.17 dB | ff_cold at most | extracted array | met |
 
-The class-J load on the extracted array at tt (`classj`) is 19.9 + j17.3 ohm at 2.0 GHz and 1.56 - j17.4 ohm at 4.0 GHz. The real part at 2 f0 is 0.08 Ropt, within the 0.1 Ropt that the specification's load allows, but the reactance is 0.88 Ropt against 1.18 Ropt, because the drawn wiring adds drain capacitance, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.61 V Vgs, the cascodes at 2.82 V Vdg, C_H at 2.82 V and the series MIM at 2.08 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device. With RANGE toggled at 6 dB past the input 1 dB point at ff_cold (`make toggle_full`), the CS Vgs peaks at 1.71 V and the switched cascodes at 2.80 V Vdg, and VDD dips by 80 mV at each edge. The datasheet has the table of every device and MIM with its margin.
+The class-J load on the extracted array at tt (`classj`) is 23.6 + j16.9 ohm at 2.0 GHz and 1.42 - j16.8 ohm at 4.0 GHz. The real part at 2 f0 is 0.07 Ropt, within the 0.1 Ropt that the specification's load allows, but the reactance is 0.83 Ropt against 1.18 Ropt, because the drawn wiring adds drain capacitance, and it stays on the pending list. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.59 V Vgs, the cascodes at 2.70 V Vdg, C_H at 2.70 V and the series MIM at 2.09 V, all within their ratings (1.95, 5.5 and 5.0 V), and so is every pre-driver device. With RANGE toggled at 6 dB past the input 1 dB point at ff_cold (`make toggle_full`), the CS Vgs peaks at 1.71 V and the switched cascodes at 2.87 V Vdg, and VDD dips by 70 mV at each edge. The datasheet has the table of every device and MIM with its margin.
 
-The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. Each block is driven from the Thevenin source of the one before it at 2.0 GHz, with the DC block of that source taken from the circuit's own output impedance at 10 MHz, and each block draws the other's idle current through the package. The model's OP1dB is within 0.35 dB of the transistors at tt and 0.53 dB at ss_hot, its small-signal S21 within 0.2 dB of the whole driver's S-parameters in both ranges, and its gain within 1.4 dB over the whole sweep (largest in the expansion near -10 dBm). The planted fault `switched_cell_on_vdd` is entered a second time against the model's step (`model_step`), so that a planted circuit fault moves a figure of the model.
+The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. Each block is driven from the Thevenin source of the one before it at 2.0 GHz, with the DC block of that source taken from the circuit's own output impedance at 10 MHz, and each block draws the other's idle current through the package. The model's OP1dB is within 0.29 dB of the transistors at tt and 0.44 dB at ss_hot, its small-signal S21 within 0.25 dB of the whole driver's S-parameters in both ranges, and its gain within 1.5 dB over the whole sweep (largest in the expansion near -10 dBm). The planted fault `switched_cell_on_vdd` is entered a second time against the model's step (`model_step`), so that a planted circuit fault moves a figure of the model.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault (a cascode gate of an always-on cell strapped onto VCAS_SW, which LVS must catch) and the row `array_step` on the extraction at every corner.
 
-The long runs are kept under `runs/` with their logs. `make mismatch300` (the step's sigma over 300 samples at tt) was run with the extracted array at the earlier tuning: sigma 0.057 dB at 2.0 GHz (3-sigma 0.17 dB). `make ground_sweep` sweeps the two ground bonds together (0.15 to 1 nH) and then the VDD bond (0.5 to 3 nH) at tt. With 0.3 nH on the grounds the step falls to 11.36 dB at 2.1 GHz, and with 0.5 nH K falls to 0.99, while 3 nH on VDD moves the step by less than 0.1 dB. The grounds' 0.15 nH is therefore a limit of the assembly. `make records` runs the model bench at every corner and keeps its AM-AM and AM-PM curves, its IMD3 sweep against output power per tone, the small-signal cascade and the model's parameters under `runs/records/`. `make crossings`, also at the earlier tuning, runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. Every row was met at the three crossings except PAE with slow transistors and low passives at 1.71 V and 85 C: 14.05 % at an OP1dB of 9.74 dBm (ff at 1.71 V and 85 C gives 21.0 %, ff with high passives 32.6 %). That case is on the pending list.
+The long runs are kept under `runs/` with their logs. `make mismatch300` (the step's sigma over 300 samples at tt) was run with the extracted array two tunings earlier (C_H 5.6 um, 1.35 nH choke): sigma 0.057 dB at 2.0 GHz (3-sigma 0.17 dB). `make ground_sweep` sweeps the two ground bonds together (0.15 to 1 nH) and then the VDD bond (0.5 to 3 nH) at tt. With 0.3 nH on the grounds the step falls to 11.28 dB at 2.1 GHz, and with 0.5 nH to 10.98 dB with K at 1.03, while 3 nH on VDD moves the step by less than 0.1 dB. The grounds' 0.15 nH is therefore a limit of the assembly. `make records` runs the model bench at every corner and keeps its AM-AM and AM-PM curves, its IMD3 sweep against output power per tone, the small-signal cascade and the model's parameters under `runs/records/`. `make crossings` runs sparam, p1db, predrv_loop, stab_loop, startup and quiescent at three corners that cross the specification's ranges, defined in `runs/crossings.toml`: ff at 1.71 V and 85 C, ss with low passives at 1.71 V and 85 C, and ff with high passives at 1.89 V and -40 C. It keeps each run's table, values and log under `runs/crossings/`, with all the tables in `runs/crossings/table.md`, and exits non-zero when any run fails. Every row was met at the three crossings. With the 1.21 nH choke, PAE with slow transistors and low passives at 1.71 V and 85 C was 13.55 % at an OP1dB of 9.60 dBm, because the low MIM capacitance moved the drain resonance up. With the 1.30 nH choke it is 16.2 % at 10.24 dBm (ff at 1.71 V and 85 C gives 23.4 %, ff with high passives 33.7 %).
 
 ## Commands
 

@@ -34,14 +34,14 @@ The bond inductances are limits of the assembly. `make ground_sweep` runs the S-
 
 | bond | inductance | S21, high range (dB) | gain step (dB) | least K | S11, worst (dB) | rows |
 |---|---|---|---|---|---|---|
-| VSS and VSSO | 0.15nH | 13.95 to 15.57 | 11.62 to 11.93 | 2.95 | -15.19 | met |
-| VSS and VSSO | 0.3nH | 13.87 to 15.45 | 11.36 to 11.84 | 1.82 | -13.29 | missed |
-| VSS and VSSO | 0.5nH | 13.73 to 15.25 | 11.06 to 11.71 | 0.99 | -11.13 | missed |
-| VSS and VSSO | 1nH | 13.27 to 14.57 | 10.54 to 11.38 | 0.20 | -7.41 | missed |
-| VDD | 0.5nH | 14.03 to 15.65 | 11.67 to 11.97 | 2.94 | -15.21 | met |
-| VDD | 1nH | 13.95 to 15.57 | 11.62 to 11.93 | 2.95 | -15.19 | met |
-| VDD | 2nH | 13.86 to 15.48 | 11.57 to 11.89 | 2.98 | -15.10 | met |
-| VDD | 3nH | 13.79 to 15.40 | 11.54 to 11.87 | 3.01 | -15.01 | met |
+| VSS and VSSO | 0.15nH | 14.81 to 16.35 | 11.55 to 11.88 | 3.05 | -15.22 | met |
+| VSS and VSSO | 0.3nH | 14.70 to 16.20 | 11.28 to 11.77 | 1.91 | -13.33 | missed |
+| VSS and VSSO | 0.5nH | 14.54 to 15.98 | 10.98 to 11.61 | 1.03 | -11.18 | missed |
+| VSS and VSSO | 1nH | 14.05 to 15.29 | 10.45 to 11.25 | 0.21 | -7.46 | missed |
+| VDD | 0.5nH | 14.88 to 16.43 | 11.61 to 11.92 | 3.02 | -15.24 | met |
+| VDD | 1nH | 14.81 to 16.35 | 11.55 to 11.88 | 3.05 | -15.22 | met |
+| VDD | 2nH | 14.72 to 16.26 | 11.51 to 11.84 | 3.08 | -15.13 | met |
+| VDD | 3nH | 14.65 to 16.18 | 11.48 to 11.81 | 3.11 | -15.04 | met |
 
 The largest swept inductance at which S21, the gain step and K still meet their rows is 0.15nH on VSS and VSSO and 3nH on VDD.
 
@@ -51,31 +51,31 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 
 | parameter | conditions | min | typ | max | limit | unit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| S21, high range | 1.9 to 2.1 GHz, typ at 2.0 GHz | 12.98 | 14.92 | 17.14 | at least 12 | dB | extracted array | `make test` (signoff run) |
-| S21, low range | 1.9 to 2.1 GHz, typ at 2.0 GHz | 1.12 | 3.15 | 5.39 |  | dB | extracted array | `make test` (signoff run) |
-| gain step | 1.9 to 2.1 GHz, typ at 2.0 GHz | 11.58 | 11.76 | 12.10 | 11.4 to 12.6 | dB | extracted array | `make test` (signoff run) |
-| S11, worst range | 1.9 to 2.1 GHz | -15.30 | -15.19 | -8.80 | at most -10 (stretch) | dB | extracted array | `make test` (signoff run) |
-| S22, high range | 1.9 to 2.1 GHz | -2.95 | -2.74 | -2.49 |  | dB | extracted array | `make test` (signoff run) |
-| S22, low range | 1.9 to 2.1 GHz | -2.62 | -2.42 | -2.25 |  | dB | extracted array | `make test` (signoff run) |
-| Rollett K | 0.1 to 6 GHz, both ranges, idle and raised bias | 2.13 | 2.95 | 38.37 | above 1 |  | extracted array | `make test` (signoff run) |
+| S21, high range | 1.9 to 2.1 GHz, typ at 2.0 GHz | 13.85 | 15.74 | 17.91 | at least 12 | dB | extracted array | `make test` (signoff run) |
+| S21, low range | 1.9 to 2.1 GHz, typ at 2.0 GHz | 2.04 | 4.04 | 6.24 |  | dB | extracted array | `make test` (signoff run) |
+| gain step | 1.9 to 2.1 GHz, typ at 2.0 GHz | 11.53 | 11.70 | 12.04 | 11.4 to 12.6 | dB | extracted array | `make test` (signoff run) |
+| S11, worst range | 1.9 to 2.1 GHz | -15.46 | -15.22 | -8.81 | at most -10 (stretch) | dB | extracted array | `make test` (signoff run) |
+| S22, high range | 1.9 to 2.1 GHz | -3.38 | -3.12 | -2.83 |  | dB | extracted array | `make test` (signoff run) |
+| S22, low range | 1.9 to 2.1 GHz | -2.96 | -2.71 | -2.50 |  | dB | extracted array | `make test` (signoff run) |
+| Rollett K | 0.1 to 6 GHz, both ranges, idle and raised bias | 2.22 | 3.05 | 38.11 | above 1 |  | extracted array | `make test` (signoff run) |
 | mu | 0.1 to 6 GHz, both ranges, idle and raised bias | 1.01 | 1.01 | 1.02 |  |  | extracted array | `make test` (signoff run) |
-| OP1dB | high range, 2.0 GHz | 10.85 | 13.51 | 15.56 | at least 8 | dBm | extracted array | `make test` (signoff run) |
-| Psat | high range, 2.0 GHz, at +9 dBm in | 11.45 | 13.91 | 15.90 |  | dBm | extracted array | `make test` (signoff run) |
-| PAE at OP1dB | pre-driver and bias in the DC power | 17.87 | 23.71 | 29.58 | at least 15 | % | extracted array | `make test` (signoff run) |
-| peak PAE | over the drive sweep | 18.01 | 23.72 | 29.58 |  | % | extracted array | `make test` (signoff run) |
+| OP1dB | high range, 2.0 GHz | 11.36 | 13.70 | 15.51 | at least 8 | dBm | extracted array | `make test` (signoff run) |
+| Psat | high range, 2.0 GHz, at +9 dBm in | 11.93 | 14.12 | 15.93 |  | dBm | extracted array | `make test` (signoff run) |
+| PAE at OP1dB | pre-driver and bias in the DC power | 20.93 | 26.49 | 31.79 | at least 15 | % | extracted array | `make test` (signoff run) |
+| peak PAE | over the drive sweep | 21.07 | 26.52 | 31.81 |  | % | extracted array | `make test` (signoff run) |
 | quiescent supply power | high range |  | 17.16 |  | at most 40 | mW | extracted array | `make test` (signoff run) |
-| transient gain from power-up | high range, 2.0 GHz | 14.53 | 15.54 | 16.63 | at least 12 | dB | extracted array | `make test` (signoff run) |
-| range switching time | to within 0.05 dB, falling and rising RANGE | 91 | 128 | 138 |  | ns | extracted array | `make test` (signoff run) |
+| transient gain from power-up | high range, 2.0 GHz | 15.35 | 16.35 | 17.42 | at least 12 | dB | extracted array | `make test` (signoff run) |
+| range switching time | to within 0.05 dB, falling and rising RANGE | 93 | 128 | 138 |  | ns | extracted array | `make test` (signoff run) |
 | bias start-up | 1 us and 1 ms supply ramps | 0.00 | 0.00 | 0.00 | at most 10 | us | extracted array | `make test` (signoff run) |
-| pre-driver loop phase margin | every unity crossing | 84.6 | 100.2 | 163.2 | at least 45 | deg | extracted array | `make test` (signoff run) |
-| jd_stab loop gain peak | 0.1 to 6 GHz | -47.9 | -25.5 | -23.5 | at most -6 | dB | extracted array | `make test` (signoff run) |
-| model OP1dB | from the block simulations | 11.38 | 13.86 | 15.80 |  | dBm | model | `make test` (signoff run) |
-| model OP1dB error | against the whole driver on transistors |  | 0.35 |  | at most 0.5 at tt | dB | model | `make test` (signoff run) |
-| model gain step | 1.9 to 2.1 GHz, typ at 2.0 GHz | 11.89 | 12.01 | 12.13 | 11.4 to 12.6 (own row) | dB | model | `make test` (signoff run) |
-| IMD3 | 2 dBm output per tone, 1 MHz apart | -22.9 | -21.8 | -19.6 | at most -30 (stretch) | dBc | model | `make test` (signoff run) |
-| AM-PM at OP1dB | against small signal | -1.8 | 10.1 | 18.0 |  | deg | model | `make test` (signoff run) |
-| output noise, high range | 2.0 GHz, into 50 ohm, estimate | -155.7 | -153.6 | -153.6 |  | dBm/Hz | model | `make test` (signoff run) |
-| output noise, low range | 2.0 GHz, into 50 ohm, estimate | -166.7 | -164.7 | -164.6 |  | dBm/Hz | model | `make test` (signoff run) |
+| pre-driver loop phase margin | every unity crossing | 84.7 | 100.3 | 163.3 | at least 45 | deg | extracted array | `make test` (signoff run) |
+| jd_stab loop gain peak | 0.1 to 6 GHz | -47.5 | -25.2 | -23.4 | at most -6 | dB | extracted array | `make test` (signoff run) |
+| model OP1dB | from the block simulations | 11.80 | 13.99 | 15.70 |  | dBm | model | `make test` (signoff run) |
+| model OP1dB error | against the whole driver on transistors |  | 0.29 |  | at most 0.5 at tt | dB | model | `make test` (signoff run) |
+| model gain step | 1.9 to 2.1 GHz, typ at 2.0 GHz | 11.84 | 11.97 | 12.11 | 11.4 to 12.6 (own row) | dB | model | `make test` (signoff run) |
+| IMD3 | 2 dBm output per tone, 1 MHz apart | -23.0 | -21.8 | -19.5 | at most -30 (stretch) | dBc | model | `make test` (signoff run) |
+| AM-PM at OP1dB | against small signal | -2.5 | 8.4 | 16.1 |  | deg | model | `make test` (signoff run) |
+| output noise, high range | 2.0 GHz, into 50 ohm, estimate | -154.8 | -152.7 | -152.7 |  | dBm/Hz | model | `make test` (signoff run) |
+| output noise, low range | 2.0 GHz, into 50 ohm, estimate | -165.8 | -163.8 | -163.8 |  | dBm/Hz | model | `make test` (signoff run) |
 
 The step's mismatch sigma at 2.0 GHz is 0.054 dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave 0.057 dB over 300 samples, on the circuits of one tuning earlier.
 
@@ -95,12 +95,12 @@ The model composes three blocks cut at G1 and G2. The input match is linear, and
 
 | corner | OP1dB, transistors (dBm) | OP1dB, model (dBm) | difference (dB) | largest gain difference (dB) | at Pin (dBm) |
 |---|---|---|---|---|---|
-| tt | 13.51 | 13.86 | 0.35 | +0.97 | -8 |
-| ss_hot | 10.85 | 11.38 | 0.53 | +0.96 | -10 |
-| ss_cold | 13.14 | 13.49 | 0.35 | +1.39 | -10 |
-| ff_cold | 15.56 | 15.80 | 0.24 | +0.90 | -7 |
+| tt | 13.70 | 13.99 | 0.29 | +1.01 | -9 |
+| ss_hot | 11.36 | 11.80 | 0.44 | +0.99 | -10 |
+| ss_cold | 13.35 | 13.64 | 0.29 | +1.42 | -10 |
+| ff_cold | 15.51 | 15.70 | 0.20 | +0.91 | -8 |
 
-A Rapp fit of the whole driver misses by 0.64 dB rms at tt, because the class-AB array expands by about 2 dB before it compresses, so the tables are used.
+A Rapp fit of the whole driver misses by 0.61 dB rms at tt, because the class-AB array expands by about 2 dB before it compresses, so the tables are used.
 
 ## Two-tone IMD3
 
@@ -108,57 +108,57 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 | output per tone (dBm) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| -6 | -24.5 | -22.8 | -21.4 | -27.4 |
-| -4 | -22.7 | -21.6 | -20.0 | -24.9 |
-| -2 | -21.8 | -21.1 | -19.4 | -23.5 |
-| 0 | -21.5 | -21.4 | -19.2 | -22.9 |
-| 2 | -21.8 | -22.9 | -19.6 | -22.9 |
-| 4 | -23.1 | -27.6 | -21.1 | -23.6 |
-| 6 | -28.4 | -21.6 | -26.9 | -25.2 |
-| 8 | -25.4 | beyond the curve | -22.1 | -31.0 |
-| 10 | -11.0 | beyond the curve | beyond the curve | -22.0 |
+| -6 | -25.7 | -23.7 | -22.5 | -29.2 |
+| -4 | -23.4 | -22.1 | -20.6 | -25.8 |
+| -2 | -22.2 | -21.3 | -19.7 | -24.1 |
+| 0 | -21.7 | -21.4 | -19.3 | -23.2 |
+| 2 | -21.8 | -22.4 | -19.5 | -23.0 |
+| 4 | -22.9 | -26.6 | -20.7 | -23.6 |
+| 6 | -28.0 | -25.1 | -26.0 | -25.4 |
+| 8 | -26.6 | -11.9 | -23.6 | -30.9 |
+| 10 | -12.0 | beyond the curve | beyond the curve | -21.3 |
 
 ## Peak stress
 
-Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, `make test` (signoff run)) and with RANGE toggled at full drive (ff_cold, 6 dB past the input 1 dB point, `make toggle_full`). Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V). The supply dips by 79.7 mV at a RANGE edge at full drive.
+Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, `make test` (signoff run)) and with RANGE toggled at full drive (ff_cold, 6 dB past the input 1 dB point, `make toggle_full`). Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V). The supply dips by 69.6 mV at a RANGE edge at full drive.
 
 | device or MIM | rating (V) | ff_cold, 6 dB past OP1dB (V) | RANGE toggled at full drive, ff_cold (V) | least margin (V) |
 |---|---|---|---|---|
-| array cell, CS Vds (nfet_01v8) | 1.95 | 0.99 | 1.01 | 0.94 |
-| array cell, CS Vgs | 1.95 | 1.61 | 1.71 | 0.24 |
+| array cell, CS Vds (nfet_01v8) | 1.95 | 0.96 | 1.00 | 0.95 |
+| array cell, CS Vgs | 1.95 | 1.59 | 1.71 | 0.24 |
 | array cell, CS Vgd | 1.95 | 1.46 | not probed | 0.49 |
-| always-on cell, cascode Vds (nfet_g5v0d10v5) | 10.5 | 3.76 | not probed | 6.74 |
-| always-on cell, cascode Vdg | 5.5 | 2.82 | 2.82 | 2.68 |
-| switched cell, cascode Vdg | 5.5 | 2.60 | 2.80 | 2.70 |
-| always-on cell, cascode Vgs | 5.5 | 1.77 | not probed | 3.73 |
-| C_H (DRN to VDD) | 5.0 | 2.82 | not probed | 2.18 |
-| 2 f0 trap MIM | 5.0 | 1.27 | not probed | 3.73 |
-| series output MIM | 5.0 | 2.08 | 2.08 | 2.92 |
-| jd_stab MIM | 5.0 | 1.48 | not probed | 3.52 |
+| always-on cell, cascode Vds (nfet_g5v0d10v5) | 10.5 | 3.64 | not probed | 6.86 |
+| always-on cell, cascode Vdg | 5.5 | 2.70 | 2.72 | 2.78 |
+| switched cell, cascode Vdg | 5.5 | 2.50 | 2.87 | 2.63 |
+| always-on cell, cascode Vgs | 5.5 | 1.78 | not probed | 3.72 |
+| C_H (DRN to VDD) | 5.0 | 2.70 | not probed | 2.30 |
+| 2 f0 trap MIM | 5.0 | 1.17 | not probed | 3.83 |
+| series output MIM | 5.0 | 2.09 | 2.09 | 2.91 |
+| jd_stab MIM | 5.0 | 1.47 | not probed | 3.53 |
 | VDD decoupling | 5.0 | 1.89 | not probed | 3.11 |
 | VDDP decoupling | 5.0 | 1.82 | not probed | 3.18 |
 | VCAS_SW decoupling | 5.0 | 1.94 | not probed | 3.06 |
 | pre-driver CS Vds (nfet_01v8) | 1.95 | 0.99 | not probed | 0.96 |
-| pre-driver CS Vgs | 1.95 | 1.52 | not probed | 0.43 |
-| pre-driver CS Vgd | 1.95 | 1.47 | not probed | 0.48 |
-| pre-driver cascode Vds (nfet_g5v0d10v5) | 10.5 | 1.88 | not probed | 8.62 |
+| pre-driver CS Vgs | 1.95 | 1.41 | not probed | 0.54 |
+| pre-driver CS Vgd | 1.95 | 1.35 | not probed | 0.60 |
+| pre-driver cascode Vds (nfet_g5v0d10v5) | 10.5 | 1.85 | not probed | 8.65 |
 | pre-driver cascode Vdg | 5.5 | 1.17 | not probed | 4.33 |
-| pre-driver cascode Vgs | 5.5 | 1.38 | not probed | 4.12 |
-| pre-driver DC block | 5.0 | 1.12 | not probed | 3.88 |
-| pre-driver feedback MIM | 5.0 | 2.58 | not probed | 2.42 |
+| pre-driver cascode Vgs | 5.5 | 1.37 | not probed | 4.13 |
+| pre-driver DC block | 5.0 | 1.13 | not probed | 3.87 |
+| pre-driver feedback MIM | 5.0 | 2.48 | not probed | 2.52 |
 | range switch, NMOS Vds | 10.5 | 1.94 | 1.94 | 8.56 |
 | range switch, NMOS Vdg | 5.5 | 1.94 | not probed | 3.56 |
-| range switch, PMOS Vsd | 10.5 | 0.22 | 1.89 | 8.61 |
-| switched cell, CS Vds | 1.95 | not probed | 1.03 | 0.92 |
+| range switch, PMOS Vsd | 10.5 | 0.21 | 1.89 | 8.61 |
+| switched cell, CS Vds | 1.95 | not probed | 1.00 | 0.95 |
 | switched cell, CS Vgd | 1.95 | not probed | 1.71 | 0.24 |
-| switched cell, cascode Vds | 10.5 | not probed | 3.59 | 6.91 |
-| switched cell, cascode Vgs | 5.5 | not probed | 1.57 | 3.93 |
+| switched cell, cascode Vds | 10.5 | not probed | 3.52 | 6.98 |
+| switched cell, cascode Vgs | 5.5 | not probed | 1.59 | 3.91 |
 
 ## Area and external parts
 
 ![jd_array as drawn](jd_array.png)
 
-The drawn array (jd_array) is 18830 um2 (signoff run signoff/jd_array.toml, PASS). The inductors are lumped with a Q of 10 and sit outside the drawn core: 1.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.21 nH as the drain choke and 1.0 nH in the 2 f0 trap.
+The drawn array (jd_array) is 18830 um2 (signoff run signoff/jd_array.toml, PASS). The inductors are lumped with a Q of 10 and sit outside the drawn core: 1.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.30 nH as the drain choke and 1.0 nH in the 2 f0 trap.
 
 ## Open items
 
@@ -166,8 +166,7 @@ These rows are unmet or not built at this run, and are printed as such by every 
 
 | item | state |
 |---|---|
-| `z2_real_part` | Z(2 f0) at DRN is 1.56 - j17.4 ohm at tt (classj, extracted array, Z(f0) = 19.9 + j17.3 ohm): the real part is within 0.1 Ropt, but the reactance is 0.88 Ropt against 3 pi / 8 Ropt = 1.18 Ropt, since the drawn wiring adds drain capacitance; the smaller C_H that fixed it broke met1.3a in the drawing |
-| `s11_stretch` | stretch row: S11 -8.80 dB at ss_hot, -8.93 dB at ss_cold and -9.30 dB at ff_cold (-15.19 dB at tt) on the extracted array; the match with the 15 ohm pad was solved on the shared ground and not again on the split ground |
-| `crossing_pae_ss_rc_low` | crossing, outside the specification's corners (signoff sim runs/crossings.toml p1db --corner ss_hot_rc_low, extracted array): PAE 13.55 % at an OP1dB of 9.60 dBm with ss transistors, low res and cap, 1.71 V, 85 C, against 15 %; Pdc at OP1dB is 64.5 mW (array 28.5 mA, pre-driver 8.9 mA); the specification's ss_hot gives 17.9 %; no design attempt recorded yet |
-| `imd3_stretch` | stretch row: the model's two-tone IMD3 at 2 dBm output per tone is -21.8 dBc at tt and -19.6 dBc at ss_cold against -30 dBc; the class-AB array expands by about 2 dB before it compresses, and the model is memoryless |
+| `z2_real_part` | Z(2 f0) at DRN is 1.42 - j16.8 ohm at tt (classj, extracted array, Z(f0) = 23.6 + j16.9 ohm, Ropt near 20 ohm): the real part is within 0.1 Ropt, but the reactance is about 0.83 Ropt against 3 pi / 8 Ropt = 1.18 Ropt, since the drawn wiring adds drain capacitance; the smaller C_H that fixed it broke met1.3a in the drawing |
+| `s11_stretch` | stretch row: S11 -8.81 dB at ss_hot, -8.95 dB at ss_cold and -9.30 dB at ff_cold (-15.22 dB at tt) on the extracted array; the match with the 15 ohm pad was solved on the shared ground and not again on the split ground |
+| `imd3_stretch` | stretch row: the model's two-tone IMD3 at 2 dBm output per tone is -21.8 dBc at tt and -19.5 dBc at ss_cold against -30 dBc; the class-AB array expands by about 2 dB before it compresses, and the model is memoryless |
 | `tool_netlist_label` | tool: signoff's table and values.csv call every row of signoff/jewel_drive.toml "met on the schematic" (netlist = schematic), while each run's cells.spice holds jd_array "extracted by Magic" with its wiring capacitors; the model bench prints array_wire_caps from that netlist (112 at every corner) as its own check, and the docs name the source as the extracted array |

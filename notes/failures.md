@@ -140,11 +140,17 @@ After the array was drawn, `p1db` stopped with "no such vector xdut.xo.xarr.xc1.
 
 ## PAE at the crossing of slow transistors and low passives
 
-`make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. On the final circuits, with the drawn 6.91 um C_H and the 1.21 nH choke, the same crossing gives 13.55 % at 9.60 dBm, with 64.5 mW of DC power at the 1 dB point (28.5 mA in the array and 8.9 mA in the pre-driver). Not mended yet: the case is on the pending list.
+`make crossings` on the final circuits met every row at ff at 1.71 V and 85 C and at ff with high passives, but with ss transistors and low resistors and capacitors at 1.71 V and 85 C the PAE was 14.05 % at an OP1dB of 9.74 dBm, against 17.6 % and 10.82 dBm at ss_hot with high passives. The low resistors raise the constant-gm bias (quiescent 22.2 mW against 15.5 mW), and the DC power at the 1 dB point stays near 64 mW while the point itself comes 1.1 dB earlier. On the final circuits, with the drawn 6.91 um C_H and the 1.21 nH choke, the same crossing gives 13.55 % at 9.60 dBm, with 64.5 mW of DC power at the 1 dB point (28.5 mA in the array and 8.9 mA in the pre-driver). Three attempts, each a one-line change run with `signoff sim runs/crossings.toml p1db --corner ss_hot_rc_low` and `signoff sim signoff/jewel_drive.toml p1db sparam --corner ss_hot`:
+
+1. Pre-driver replica from three core units instead of four (xp4 48 um), to cut the pre-driver's current by a quarter: 13.35 % at 9.44 dBm at the crossing, and S21 at ss_hot fell to 12.02 dB, 0.02 dB over its limit. The pre-driver's current sets both the gain and the G2 swing, so it has no margin to give.
+2. Array replica from one and a half core units (xp3 24 um): 13.88 % at 10.01 dBm at the crossing, and S21 at ss_hot fell to 10.43 dB. Not usable.
+3. Choke raised from 1.21 to 1.30 nH: 16.17 % at 10.24 dBm at the crossing, and at ss_hot PAE 20.9 %, OP1dB 11.36 dBm, S21 13.85 dB and the step 11.53 to 11.78 dB. The low capacitors move the drain resonance up, and the larger choke brings it back into the band at both capacitor corners.
+
+Fix: the 1.30 nH choke. `make crossings` then met every row at all three crossings (PAE 16.2 %, 23.4 % and 33.7 %), and the whole run at the specification's corners is in the README. Z(f0) at tt moved to 23.6 + j16.9 ohm and Z(2 f0) to 1.42 - j16.8 ohm.
 
 ## Smaller C_H against the drawing's met1 spacing
 
-To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. Next: move the C_H tap in the cell drawing so that a smaller MIM fits.
+To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. The choke later went to 1.30 nH for the PAE at the corner crossings (below), which leaves Z(2 f0) at 1.42 - j16.8 ohm. Next: move the C_H tap in the cell drawing so that a smaller MIM fits.
 
 ## Model OP1dB above the transistors
 

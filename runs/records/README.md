@@ -1,6 +1,6 @@
 # Model records
 
-Every file below this folder is written by `make records`, which runs the model bench (`python3 -m jdmodel.bench`) at each corner through `signoff sim` and copies its outputs here. `sim.log` is that run's log and `table.md` its table of rows. The exit status at the end of `sim.log` is 1 because `--corner` also judges the typical-only row `model_op1db` at the other corners, where the model reads up to 0.53 dB high (ss_hot).
+Every file below this folder is written by `make records`, which runs the model bench (`python3 -m jdmodel.bench`) at each corner through `signoff sim` and copies its outputs here. `sim.log` is that run's log and `table.md` its table of rows. Note that `--corner` also judges the typical-only row `model_op1db` at the other corners, so the exit status at the end of `sim.log` is 1 whenever the model reads more than 0.5 dB off at any corner.
 
 | file | contents |
 |---|---|
