@@ -9,6 +9,7 @@ same output impedance, so its large-signal input impedance is in its curve.
 """
 
 from dataclasses import dataclass, field
+from functools import cached_property
 
 import numpy as np
 import skrf
@@ -79,21 +80,27 @@ class DriverModel:
     sources: dict = field(default_factory=dict)
 
     # sources and loads between the blocks, at f0
-    @property
+    # Cached, because the two-tone search asks for them in every call of output.
+    @cached_property
     def g1_transfer(self):
         return thevenin(self.inmatch, F0)[0]
 
-    @property
+    @cached_property
     def g1_impedance(self):
         return thevenin(self.inmatch, F0)[1]
 
-    @property
+    @cached_property
     def g2_load(self):
         return input_impedance(self.array["high"], F0)
 
-    @property
+    @cached_property
     def g2_impedance(self):
         return thevenin(self.predriver, F0, self.g1_impedance)[1]
+
+    @cached_property
+    def g2_emf_ratio(self):
+        """EMF behind the pre-driver's output impedance over its G2 voltage into the load."""
+        return (self.g2_load + self.g2_impedance) / self.g2_load
 
     # small signal
     def chain(self, range_name):
@@ -116,28 +123,25 @@ class DriverModel:
         return np.asarray(self.step_db(freqs_hz)) - NOMINAL_STEP_DB
 
     # large signal at f0, high range
-    def _stages(self, emf):
-        emf = np.asarray(emf, dtype=complex)
-        g1 = emf * self.g1_transfer
+    def _front(self, emf):
+        """G1 EMF, G2 voltage and G2 EMF for a source EMF phasor at RFIN."""
+        g1 = np.asarray(emf, dtype=complex) * self.g1_transfer
         g2 = self.predriver_curve(g1)
-        g2_emf = g2 * (self.g2_load + self.g2_impedance) / self.g2_load
-        return g1, g2_emf, self.array_curve(g2_emf)
+        return g1, g2, g2 * self.g2_emf_ratio
 
     def g2_voltage(self, emf):
         """G2 phasor for a source EMF phasor at RFIN, into the array block's small-signal load."""
-        return self.predriver_curve(np.asarray(emf, dtype=complex) * self.g1_transfer)
+        return self._front(emf)[1]
 
     def output(self, emf):
         """RFOUT phasor for a source EMF phasor at RFIN, behind 50 ohm."""
-        return self._stages(emf)[2]
+        return self.array_curve(self._front(emf)[2])
 
     def pin_top_dbm(self):
         """Highest available input power inside both blocks' curves."""
         top = 20 * np.log10(self.predriver_curve.top / abs(self.g1_transfer) / np.sqrt(8 * R0)) + 30
         grid = np.arange(PIN_START_DBM, top + 1e-9, PIN_GRID_DB)
-        g1 = source_emf(grid) * abs(self.g1_transfer)
-        g2 = self.predriver_curve(g1 * (1 + 0j))
-        g2_emf = abs(g2 * (self.g2_load + self.g2_impedance) / self.g2_load)
+        g2_emf = abs(self._front(source_emf(grid))[2])
         inside = np.flatnonzero(g2_emf <= self.array_curve.top)
         if inside.size == 0 or inside[-1] < 2:
             raise CurveError("the array block's curve does not reach the pre-driver's output")
@@ -157,7 +161,7 @@ class DriverModel:
         return np.degrees(phase[1:] - phase[0])
 
     def pdc_w(self, pin_dbm):
-        g1, g2_emf, _ = self._stages(source_emf(pin_dbm))
+        g1, _, g2_emf = self._front(source_emf(pin_dbm))
         return self.predriver_supply.at(abs(g1)) + self.array_supply.at(abs(g2_emf))
 
     def pae_pct(self, pin_dbm):
@@ -178,7 +182,7 @@ class DriverModel:
 
     # noise at RFOUT, into 50 ohm
     def noise_v(self, range_name):
-        g2_emf_noise = self.predriver_noise_v * abs((self.g2_load + self.g2_impedance) / self.g2_load)
+        g2_emf_noise = self.predriver_noise_v * abs(self.g2_emf_ratio)
         array = self.array_noise_v[range_name]
         return float(np.sqrt(array ** 2 + (abs(self.array_transfer[range_name]) * g2_emf_noise) ** 2))
 
