@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/jewel_drive.toml
 ARRAY_CONFIG := signoff/jd_array.toml
 LONG := runs/long.toml
-BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop
+BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop model_ss
 TYPICAL := build/typical
 
-.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 ground_sweep toggle_full records datasheet runs
+.PHONY: all deps typical test pytest layout signoff pending tables mismatch300 mismatch100 ground_sweep toggle_full records datasheet runs
 
 all: typical
 
@@ -43,9 +43,21 @@ pending:
 
 include mk/tables.mk
 include mk/crossings.mk
+include mk/loadpull.mk
 
 # long runs, recorded under runs/
-runs: mismatch300 ground_sweep toggle_full records
+runs: mismatch300 mismatch100 ground_sweep loadpull toggle_full records
+
+# the step under mismatch where it lies closest to its window: ss_hot, 2.1 GHz
+mismatch100: deps layout
+	mkdir -p build
+	signoff sim $(CONFIG) sparam --corner ss_hot --samples 100 -j 4 --out build/runs/mismatch100 > build/runs-mismatch100.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-mismatch100.log
+	rm -rf runs/mismatch100
+	mkdir -p runs/mismatch100
+	cp build/runs-mismatch100.log runs/mismatch100/sim.log
+	cp build/runs/mismatch100/spec/table.md build/runs/mismatch100/spec/values.csv runs/mismatch100/
+	$(PYTHON) tools/mismatch_edges.py build/runs/mismatch100 ss_hot > runs/mismatch100/edges.md
+	cat runs/mismatch100/edges.md
 
 mismatch300: deps layout
 	mkdir -p build
@@ -54,13 +66,19 @@ mismatch300: deps layout
 	cp build/runs-mismatch300.log runs/mismatch300/sim.log
 	cp build/runs/mismatch300/spec/table.md runs/mismatch300/table.md
 
+# every inductance of the package scaled together, at tt and ss_hot, then the
+# paddle's via array alone, and the pre-driver loop on the scaled package
 ground_sweep: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvss=0.15n,0.3n,0.5n,1n --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
-	signoff sim $(CONFIG) sparam --corner tt --samples 0 --at lvdd=0.5n,1n,2n,3n --out build/runs/supply_sweep > build/runs-supply_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-supply_sweep.log
+	signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 --at pkg=0.5,1,1.5,2 --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
+	signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 --at via=15p,60p,100p --out build/runs/via_sweep > build/runs-via_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-via_sweep.log
+	signoff sim $(CONFIG) predrv_loop --corner ss_hot,ff_cold --samples 0 --at pkg=0.5,2 --out build/runs/loop_sweep > build/runs-loop_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-loop_sweep.log
+	rm -rf runs/ground_sweep
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log
-	cp build/runs-supply_sweep.log runs/ground_sweep/supply_sim.log
+	cp build/runs-via_sweep.log runs/ground_sweep/via_sim.log
+	cp build/runs-loop_sweep.log runs/ground_sweep/loop_sim.log
+	cp build/runs/ground_sweep/spec/table.md build/runs/ground_sweep/spec/values.csv runs/ground_sweep/
 
 toggle_full: deps layout
 	mkdir -p build

@@ -2,15 +2,17 @@ jd_array alone, gain step between the ranges into the output network
 .include ../circuit/jd_bias.sp
 .include ../circuit/jd_outmatch.sp
 .include ../circuit/ind_q10.sp
+.include jd_package.inc
 
 * One fixture a range, each with its own bias, package, decoupling and load,
 * so that one AC run gives both ranges.
 .subckt fixture rfout rng=1
 
-* supply and return through the package
+* supply, RFOUT and the array's ground (VSSO) through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
+xpkg rfin rfout nc_range sup rfin_d rfout_d nc_range_d vdd vssp vss jd_package
+rtin rfin 0 50
+rtrange nc_range 0 50
 
 * decoupling, 100 pF
 xdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=79 l=79
@@ -42,7 +44,7 @@ xcsw7 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsw8 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsw9 vcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-xout drn rfout vdd vss jd_outmatch
+xout drn rfout_d vdd vss jd_outmatch
 rload rfout 0 50
 
 vrange rangesrc 0 {vdd*rng}

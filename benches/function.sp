@@ -1,21 +1,24 @@
 jewel_drive function from power-up, 2.0 GHz at -20 dBm, RANGE high, low, high
 .include ../circuit/jewel_drive.sp
+.include jd_package.inc
 
 * timing
-* The bias start-up can take about 1 us after the ramp, so the first
-* range edge waits until 2 us.
-.param tramp=100n trf=150n tfall=2u trise=2.4u
+* The bias settles in about 600 ns after the ramp without RF, which costs
+* little simulation time. RF starts at 500 ns, since the rectified RF moves G2
+* again with about 90 ns. The gain is read in the last 20 ns before each
+* range edge and before the end. After each edge G2 settles with about
+* 70 ns, so the gain 100 ns after an edge is within about 0.2 dB of its
+* settled value.
+.param tramp=100n trf=500n tfall=1050n trise=1150n
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 pwl(0 0 {tramp} {vdd})
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package
 
 * driver
-xdut rfin rfout range vdd vss vsso jewel_drive
+xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
 
-* 2.0 GHz, 63.2 mV EMF from 50 ohm is -20 dBm available
+* 2.0 GHz from trf, 63.2 mV EMF from 50 ohm is -20 dBm available
 vrf rfsrc 0 dc 0 sin(0 63.2m 2g {trf})
 rrf rfsrc rfin 50
 rload rfout 0 50
@@ -28,7 +31,10 @@ rrange rangesrc range 50
 set num_threads=1
 set wr_singlescale
 save v(rfout) v(range)
-tran 10p 2.8u 0 10p
+
+* The step is left to the truncation-error control, which takes 1 ns steps
+* while the bias settles and about 12 ps under RF.
+tran 1n 1.25u 0 1n
 wrdata function.txt v(rfout) v(range)
 .endc
 .end

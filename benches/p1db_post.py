@@ -14,7 +14,7 @@ from jdmeas.transient import tone_phasor  # noqa: E402
 F0 = 2.0e9
 SETTLE_PERIODS = 16
 COLUMNS = ["src", "rfout", "isup", "vdd", "vss", "vsso", "drn", "g2", "g1", "vddp", "x1", "x16",
-           "vcas_sw", "pd_d", "pd_d1", "pd_gcas", "out_mid", "i_choke", "i_tank", "stab_mid"]
+           "vcas_sw", "pd_d", "pd_d1", "pd_gcas", "out_mid", "i_choke", "i_tank", "stab_mid", "rfout_d"]
 
 # device terminals for the stress table: (name, rating in V, plus node, minus node)
 STRESS = [
@@ -27,7 +27,7 @@ STRESS = [
     ("cell_cas_vgs_on", 5.5, "vdd", "x1"),
     ("mim_ch", 5.0, "drn", "vdd"),
     ("mim_tank", 5.0, "drn", "out_mid"),
-    ("mim_out", 5.0, "out_mid", "rfout"),
+    ("mim_out", 5.0, "out_mid", "rfout_d"),
     ("mim_stab", 5.0, "stab_mid", "g2"),
     ("mim_decoupling", 5.0, "vdd", "vsso"),
     ("mim_vddp", 5.0, "vddp", "vsso"),

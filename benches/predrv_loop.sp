@@ -1,12 +1,11 @@
 jewel_drive pre-driver feedback loop gain, Tian probe at the FB return, both ranges
 .include ../circuit/jewel_drive.sp
-.param rng=1
+.include jd_package.inc
+.param rng=1 pkg=1
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package lscale={pkg}
 
 * 50 ohm source and load, RANGE from a 50 ohm source
 vrf rfsrc 0 dc 0
@@ -16,7 +15,7 @@ vrange rangesrc 0 {vdd*rng}
 rrange rangesrc range 50
 
 * driver with the feedback return brought out on fb, jd_stab closed
-xdut rfin rfout range vdd vss vsso g1 fb g2 g2 jewel_drive_open
+xdut rfin_d rfout_d range_d vdd vss vsso g1 fb g2 g2 jewel_drive_open
 
 * Tian probe at fb, a voltage run (vprobe 1 V) and a current run (iprobe 1 A)
 * V is v(fb) and I is i(vprobe), suffixed v or i by run

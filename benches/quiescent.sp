@@ -1,16 +1,15 @@
 jewel_drive quiescent supply power from power-up, high range, no RF
 .include ../circuit/jewel_drive.sp
+.include jd_package.inc
 
 .param tramp=100n
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 pwl(0 0 {tramp} {vdd})
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package
 
 * driver, input source at 0 V
-xdut rfin rfout range vdd vss vsso jewel_drive
+xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 rload rfout 0 50

@@ -1,15 +1,14 @@
 jewel_drive S-parameters, both ranges, idle and raised array bias
 .include ../circuit/jewel_drive.sp
-.param rng=1 iraise=0 lvss=0.15n lvdd=1n
+.include jd_package.inc
+.param rng=1 iraise=0 pkg=1 via=30p
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l={lvdd}
-xlvss vss 0 ind_q10 l={lvss}
-xlvsso vsso 0 ind_q10 l={lvss}
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package lscale={pkg} lpaddle={via}
 
 * driver, RANGE from a 50 ohm source
-xdut rfin rfout range vdd vss vsso jewel_drive
+xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
 vrange rangesrc 0 {vdd*rng}
 rrange rangesrc range 50
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,12 +1,11 @@
 jewel_drive jd_stab feedback loop gain around the array, Tian probe at its G2 return, both ranges, idle and raised bias
 .include ../circuit/jewel_drive.sp
-.param rng=1 iraise=0
+.include jd_package.inc
+.param rng=1 iraise=0 pkg=1
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package lscale={pkg}
 
 * 50 ohm source and load, RANGE from a 50 ohm source
 vrf rfsrc 0 dc 0
@@ -16,7 +15,7 @@ vrange rangesrc 0 {vdd*rng}
 rrange rangesrc range 50
 
 * driver with jd_stab's return brought out on sb, pre-driver loop closed
-xdut rfin rfout range vdd vss vsso g1 g1 g2 sb jewel_drive_open
+xdut rfin_d rfout_d range_d vdd vss vsso g1 g1 g2 sb jewel_drive_open
 
 * raised bias, as in the sparam bench
 iraise vdd xdut.vbn dc {iraise}

@@ -2,16 +2,19 @@ jd_bias start-up from a 1 us and a 1 ms supply ramp
 * icore is the typical core current. rcore is xr at 27 C, tt: the core current
 * is read from the drop across it, since no probe source may go inside jd_bias.
 .include ../circuit/ind_q10.sp
+.include jd_package.inc
 .param icore=30.9u
 .param rcore=4414
 .param tramp=1u
 .csparam icore={icore}
 .csparam rcore={rcore}
 
-* supply through the package, Q = 10 at 2 GHz
+* supply and return through the package, the other pins terminated
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-xlvdd supply VDD ind_q10 l=1n
-xlvss VSS 0 ind_q10 l=0.15n
+xpkg rfin rfout range supply rfin_d rfout_d range_d VDD VSS VSSO jd_package
+rtin rfin 0 50
+rtout rfout 0 50
+rtrange range 0 50
 
 xbias VBN VBP VDD VSS jd_bias
 

@@ -2,17 +2,16 @@
 * a 2.0 GHz tone whose available power steps from pstart by pstep every tstep.
 
 .include ../circuit/jewel_drive.sp
+.include jd_package.inc
 .param f0=2e9
 .param a0={sqrt(8*50*1e-3*pow(10,pstart/10))}
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package
 
 * driver in the high range, RANGE from a 50 ohm source
-xdut rfin rfout range vdd vss vsso jewel_drive
+xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
 vrange rangesrc 0 {vdd}
 rrange rangesrc range 50
 rload rfout 0 50

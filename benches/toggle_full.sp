@@ -1,17 +1,16 @@
 jewel_drive RANGE toggled at full drive: supply dip and cascode stress
 .include ../circuit/jewel_drive.sp
+.include jd_package.inc
 .param f0=2e9 pin=6
 .param a0={sqrt(8*50*1e-3*pow(10,pin/10))}
 
-* supply and return through the package
+* supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xlvdd sup vdd ind_q10 l=1n
-xlvss vss 0 ind_q10 l=0.15n
-xlvsso vsso 0 ind_q10 l=0.15n
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package
 
 * driver at full drive (6 dB past the input 1 dB point at ff_cold), RANGE
 * high, low from 60 ns, high again from 120 ns
-xdut rfin rfout range vdd vss vsso jewel_drive
+xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
 vrange rangesrc 0 pwl(0 {vdd} 60n {vdd} 61n 0 120n 0 121n {vdd})
 rrange rangesrc range 50
 rload rfout 0 50
@@ -20,7 +19,7 @@ rsrc src rfin 50
 
 .control
 set num_threads=1
-save v(vdd) v(vsso) v(rfout) v(xdut.xo.drn) v(xdut.xo.vcas_sw) v(xdut.g2)
+save v(vdd) v(vsso) v(rfout) v(rfout_d) v(xdut.xo.drn) v(xdut.xo.vcas_sw) v(xdut.g2)
 + v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.xout.mid)
 tran 5p 180n 0 10p
 let vsupply = v(vdd) - v(vsso)
@@ -41,7 +40,7 @@ let vds_cas_switched = v(xdut.xo.drn) - v(xdut.xo.xarr.xc16_x)
 let vgs_cas_switched = v(xdut.xo.vcas_sw) - v(xdut.xo.xarr.xc16_x)
 let vsw_n = v(xdut.xo.vcas_sw) - v(vsso)
 let vsw_p = v(vdd) - v(xdut.xo.vcas_sw)
-let vmim_out = v(xdut.xo.xout.mid) - v(rfout)
+let vmim_out = v(xdut.xo.xout.mid) - v(rfout_d)
 meas tran peak_cell_cs_vds_on_v max vds_cs_on from=20n to=180n
 meas tran peak_cell_cs_vds_sw_v max vds_cs_switched from=20n to=180n
 meas tran peak_cell_cs_vgs_v max vgs_cs from=20n to=180n

@@ -14,7 +14,8 @@ xrs7 RFIN pad VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
 
 * series L and C, then a shunt L returned through the MIMs
 * The series branch is capacitive in the band, so the match leads in phase.
-xla pad a ind_q10 l=1.2n
+* The RFIN lead and bond (1.0 nH) make up the rest of its 1.2 nH.
+xla pad a ind_q10 l=0.2n
 xca a G1 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 xl G1 m ind_q10 l=7.85n
 xcm1 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -3,8 +3,10 @@
 * return, tied to G1 at the level above, so that a testbench can open the loop.
 .subckt jd_predrv G1 FB OUT VBP VDD VSS
 
-* gate bias, 10 kohm from the decoupled VBP
-xrg VBP G1 VSS sky130_fd_pr__res_high_po w=1.41 l=42
+* gate bias, 2.5 kohm from the decoupled VBP
+* With 10 kohm G1 settled with about 200 ns (a pole near 0.8 MHz) against the
+* 14 pF on G1. 2.5 kohm costs about 0.1 dB of gain.
+xrg VBP G1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.5
 xcvbp1 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvbp2 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvbp3 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

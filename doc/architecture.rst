@@ -23,7 +23,7 @@ Signal path
    jd_rsw (in jd_array): RANGE -> two inverters from VDD -> VCAS_SW
    VDDP: VDD through a small res_high_po with 20 pF to VSSO, feeds the pre-driver only
    VSS: ground of jd_inmatch, jd_predrv and jd_bias; VSSO: ground of jd_array, jd_stab,
-   jd_outmatch and the decoupling; each on its own bond wire
+   jd_outmatch and the decoupling; both downbonded to the paddle of the QFN
 
 Blocks and ports
 ----------------
@@ -34,11 +34,11 @@ block          ports                                contents
 jewel_drive    RFIN RFOUT RANGE VDD VSS VSSO        instantiates jewel_drive_open with FB tied to G1 and SB to G2
 jewel_drive_   RFIN RFOUT RANGE VDD VSS VSSO G1 FB  all blocks, 100 pF of VDD decoupling to VSSO, the VDDP filter,
 open           G2 SB                                the wire loads between blocks
-jd_inmatch     RFIN G1 VSS                          15 ohm series pad, series 1.2 nH and 1.23 pF, shunt 7.85 nH to
+jd_inmatch     RFIN G1 VSS                          15 ohm series pad, series 0.2 nH (with the 1.0 nH RFIN bond) and 1.23 pF, shunt 7.85 nH to
                                                     a 9 pF MIM, a lossy trap (34 ohm, 3.27 nH, 0.12 pF) at G1
 jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 384/0.15 under a g5v0d10v5 1000/0.5 cascode with its
                                                     gate on VDD, 4.0 nH tuned load to VDDP, Rf 325 ohm with 3.6 pF
-                                                    from the drain to FB, G1 biased from VBP through 10 kohm,
+                                                    from the drain to FB, G1 biased from VBP through 2.5 kohm,
                                                     14.5 pF output DC block
 jd_array       G2 DRN VBN RANGE VCAS_SW VDD VSS     16 jd_cell, Rb 3.2 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
                                                     VDD, 4.1 pF on VCAS_SW), jd_rsw
@@ -48,7 +48,7 @@ jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the 
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
 jd_outmatch    DRN RFOUT VDD VSS                    1.30 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
-                                                    2 f0 in series with 10 pF to RFOUT
+                                                    2 f0 in series with 3.9 pF to RFOUT
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
                                                     ``jewel_drive.sp``, shared with the model's block benches)
 jd_vddp_filter VDD VDDP VSS VSSO                    12.6 ohm from VDD to VDDP, 20 pF from VDDP to VSSO
@@ -56,7 +56,7 @@ ind_q10        P N                                  L with series R = 2 pi 2.0 G
 ============== ==================================== ==================================================================
 
 RANGE high turns on all sixteen cells, and RANGE low leaves cells 1 to 4 on.
-Every CS gate stays on G2 in both ranges, so the pre-driver sees about 2.1 pF
+Every CS gate stays on G2 in both ranges, so the pre-driver sees about 2.35 pF
 in either range.
 
 Output stage and class-J load
@@ -107,9 +107,10 @@ Pre-driver
 ----------
 
 The pre-driver is a shunt-feedback stage: a CS device under a cascode with
-its gate at VDD, a tuned load that resonates the 2.4 pF of G2 near 2 GHz, and
+its gate at VDD, a tuned load that resonates G2 (2.35 pF, ``cg2_hi_pf`` in
+``sparam``), the cascode's drain and the feedback branch near 2 GHz, and
 Rf in series with a MIM from the drain back to G1. Rf sets the gain and the
-input resistance. G1 is biased from VBP through 10 kohm, which neither
+input resistance. G1 is biased from VBP through 2.5 kohm, which neither
 terminates the input nor takes part in the loop. The input network is a
 15 ohm series pad and a band-pass L match, whose series branch is capacitive
 in the band, and a lossy trap at G1 that adds loss from 5 to 7 GHz.
@@ -130,18 +131,59 @@ at the slow corners.
 The pre-driver idles at about 5 mA and rises in class AB to 9 to 11 mA at
 the driver's OP1dB.
 
-Grounds
--------
+Grounds and package
+-------------------
 
-The driver has two ground pins, each with its own bond wire of at most
-0.15 nH. VSSO carries the array's current: the array, jd_stab, the output
-network's return and the VDD and VDDP decoupling sit on it. VSS is the
-reference of the input: the input match, the pre-driver and the bias sit on
-it. On one shared bond the array's current moved the pre-driver's source
-against RFIN, a reverse path around the whole driver that took K to 0.63 at
-ss_cold with the raised bias. VDDP is decoupled to VSSO, so the pre-driver's
-tank, and with it G2, moves with the array's sources, and the VSSO bond does
-not degenerate the array (with VDDP on VSS the step fell to 10.6 dB).
+The driver has two ground pins. VSSO carries the array's current: the array,
+``jd_stab``, the output network's return and the VDD and VDDP decoupling sit
+on it. VSS is the reference of the input: the input match, the pre-driver
+and the bias sit on it. On one shared ground the array's current moved the
+pre-driver's source against RFIN, a reverse path around the whole driver that
+took K to 0.63 at ss_cold with the raised bias. VDDP is decoupled to VSSO, so
+the pre-driver's tank, and with it G2, moves with the array's sources.
+
+The driver is assembled in a 16-lead 3 x 3 mm QFN with an exposed paddle,
+modelled in ``benches/jd_package.inc`` and used by every bench. Both grounds are
+downbonded to the paddle, which is soldered to the board's ground through its
+via array (30 pH):
+
+============ ========================================= ============== ==========
+pin          bonds                                     inductance     coupling
+============ ========================================= ============== ==========
+RFIN, RFOUT  lead 0.3 nH, one 0.7 mm bond               1.0 nH         none
+RANGE        lead 0.3 nH, one 0.7 mm bond               1.0 nH         none
+VDD          lead 0.3 nH, two 1.0 mm bonds              1.0 nH each    0.48
+VSSO         eight 0.6 mm downbonds, pads 1 to 8        0.6 nH each    0.11 to 0.43
+VSS          two 0.6 mm downbonds, pads 14 and 15       0.6 nH each    0.43, and
+                                                                       0.06 to 0.12
+                                                                       to VSSO
+============ ========================================= ============== ==========
+
+Bonds are 1 nH per mm with 0.18 ohm per mm, the skin resistance of 25 um
+gold at 2 GHz. The coupling of two bonds is the mutual inductance of two
+parallel wires at the pad distance over the self inductance of one (pads at
+100 um pitch). The RF bonds are absorbed into the matches: the RFIN bond
+replaces 1.0 nH of the input's series inductor, and the series MIM of the
+output network is 3.9 pF, which with the RFOUT bond has the reactance of the
+former 10 pF.
+
+The load current returns from the board through the VSSO bonds, and their
+voltage degenerates the array in proportion to its transconductance, so the
+high range loses more gain than the low range. The pre-driver's feedback
+resistor senses its drain against VSS, so the difference between VSSO and VSS
+also feeds back into the pre-driver, again in proportion to the array's
+current. The VSS bonds sit in the same row as the VSSO bonds, with pads 9 to
+13 left empty, so that their mutual coupling makes VSS follow the right share
+of the VSSO bond voltage. Closer VSS bonds overcompensate (the step rises
+with frequency), and uncoupled ones leave the high range short (it falls).
+Eight VSSO bonds rather than four keep K above 1 with every package
+inductance doubled at tt and ss_hot. The bond order is therefore part of the
+design, and ``notes/failures.md`` records the orders that were tried. The
+coupling coefficients come from ``tools/package_coupling.py``.
+
+The step on this package is given in the README at every corner, with the
+sweeps of the package (0.5 to 2 times every inductance) and of the paddle's
+via array (15 to 100 pH).
 
 Bias
 ----
@@ -208,7 +250,7 @@ Changes from the planned architecture
    a 2 f0 trap and a series MIM, with no shunt element to VSS, because a
    shunt capacitor returned its current through the VSS bond wire and took K
    under 1 near 3.5 GHz.
-6. The pre-driver's output DC block is 12 pF, so that it does not divide the
+6. The pre-driver's output DC block is 14.5 pF, so that it does not divide the
    swing with the capacitance of G2.
 7. VBN carries a 2 pF MIM, which keeps RF on G2 out of the replica diode.
 8. The output inverter of ``jd_rsw`` is built from g5v0d10v5 devices. The
@@ -220,6 +262,11 @@ Changes from the planned architecture
 11. ``jd_array`` has a VCAS_SW port for the outside part of its decoupling,
     and ``jd_cell`` an X port, the cascode source, so that the benches probe
     the same net in the schematic and in the extraction.
+12. The package is part of the design: the order of the ground downbonds
+    sets the gain step, and the RF bonds are part of the input match and the
+    output network.
+13. G1 is biased through 2.5 kohm rather than 10 kohm, which moves the pole
+    of G1's bias network from about 0.8 MHz to about 3 MHz.
 
 Budgets
 -------
@@ -233,7 +280,7 @@ OP1dB, high range, 2.0 GHz                    9 dBm at the worst       at least 
                                               corner
 supply current at OP1dB, ss_hot: array,       30 + 9 + 0.3 mA          PAE at least 15 %
 pre-driver, bias
-gain step, 1.9 to 2.1 GHz                     11.65 to 12.35 dB        11.4 to 12.6 dB
+gain step, 1.9 to 2.1 GHz, on the package     11.75 to 12.25 dB        11.4 to 12.6 dB
 pre-driver loop phase margin, every crossing  at least 60 deg          at least 45 deg
 jd_stab loop gain, 0.1 to 6 GHz               at most -20 dB           at most -6 dB
 K and mu, 0.1 to 6 GHz                        at least 1.2             above 1

@@ -286,3 +286,132 @@ phase margin, start-up, S11, mismatch, the layout or the package.
        gives 11.42 dB or more at every corner and frequency. The whole
        driver gives 11.60 to 12.10 dB, 0.20 dB inside the limit at ss_hot,
        2.1 GHz, short of the 0.25 dB aim.
+
+Review of the design as built
+-----------------------------
+
+D1 to D6 come from a reading of the design after the array was drawn and the
+model added: netlists, recorded runs and the ``p1db``, ``classj`` and
+``sparam`` outputs at every corner, with a few short runs of the extracted
+array. P1 to P6 come from a reading of the architecture with the package
+(``doc/architecture.rst``) against the specification, by a reader given only
+those two documents, who worked each case by hand and with small ngspice
+decks of its own on the kit. Its decks used sixteen real cells, a
+transconductor in place of the pre-driver and an ideal array bias, so its
+figures are estimates. It did not check K and mu over the whole chain, the
+packaged step with the real pre-driver, start-up, or OP1dB and PAE with bond
+spread. The results in the last column are from the project's benches on the
+extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and its result
+   * - D1
+     - critical
+     - Every bench returned VSS and VSSO through one 0.15 nH bond each,
+       shorter than any bond wire. ``make ground_sweep`` gave a step of
+       10.98 dB at 0.5 nH and K of 0.21 with mu of 0.78 at 1 nH.
+     - A 3 x 3 mm QFN with an exposed paddle in ``benches/jd_package.inc``,
+       used by every bench: RF bonds absorbed into the matches, eight VSSO
+       and two VSS downbonds with their mutual coupling, the VSS bonds placed
+       so that VSS follows the right share of the VSSO bond voltage.
+     - Every row on the package at every corner (README). ``make
+       ground_sweep`` (``runs/ground_sweep``), every package inductance at
+       0.5 to 2 times: step 11.88 to 12.25 dB and K at least 1.01 at tt,
+       11.85 to 12.19 dB and K at least 1.10 at ss_hot, mu at least 1.002.
+       Not part of the sweep: scratch decks gave K of 0.99 at ss_cold and
+       0.76 at ff_cold (2.9 GHz) with twice the package.
+   * - D2
+     - major
+     - S22 is 0.61 to 0.73 and differs between the ranges, so into a load
+       at VSWR 2:1 the step fell to 11.31 dB at tt, 2.1 GHz.
+     - The step centred in its window by the package, with no change to the
+       cells.
+     - ``make loadpull`` (``runs/loadpull``), twelve phases at VSWR 2:1:
+       the step is 11.76 to 12.18 dB at tt and 11.75 to 12.12 dB at ss_hot.
+       The lowest high-range gain there is 12.92 and 11.82 dB.
+   * - D3
+     - major
+     - At ss_hot, 2.1 GHz the step was 11.53 dB, 0.13 dB inside its window,
+       while the mismatch 3-sigma is 0.16 to 0.17 dB.
+     - As D1. The sixteen cells stay equal.
+     - ``make mismatch100`` (``runs/mismatch100``), 100 samples at ss_hot,
+       where the step is closest to its window: at 2.1 GHz the mean is
+       11.90 dB, sigma 0.058 dB, and the 3-sigma edges 11.73 and 12.08 dB.
+   * - D4
+     - major
+     - V2/V1 at the drain at OP1dB is 0.22 at tt and 0.18 at ss_hot against
+       0.354, and X(2 f0) is 0.71 of Re Z(f0) against 1.18.
+     - Open: the class-J loads are on the pending list (z2_real_part).
+     - ``p1db`` prints v2v1_op1db and ``classj`` the loads at every corner.
+   * - D5
+     - minor
+     - The memoryless IMD3 model takes its tables from 12 ns drive steps,
+       while G1 and G2 have bias poles near 0.8 and 2 MHz, around the 1 MHz
+       tone spacing, and no transistor two-tone run was held against it.
+     - Partly: G1 is now biased through 2.5 kohm, which moves its pole to
+       about 3 MHz. The two-tone bench on transistors is still open.
+     - None yet. The IMD3 stretch row stays on the pending list.
+   * - D6
+     - minor
+     - ``xcs`` in ``jd_outmatch`` (70.7 um) and the decoupling (79 um) are
+       MIMs larger than the kit's generator draws (30 um).
+     - ``xcs`` is now three 25.4 um MIMs (3.9 pF with the RFOUT bond). The
+       decoupling is still drawn as 79 um MIMs.
+     - A scan of ``circuit/`` for MIMs over 30 um finds only the eight
+       decoupling MIMs of ``jd_decouple``.
+   * - P1
+     - major
+     - The budget allowed a step of 11.65 to 12.35 dB against the 11.7 to
+       12.3 dB aim, and the page gave the packaged step at tt only.
+     - Budget row 11.75 to 12.25 dB. The README gives the step on the
+       package at every corner.
+     - ``signoff run``, every corner (README). ``make crossings`` was not
+       run again on the package.
+   * - P2
+     - minor
+     - The paddle's via array sits in both the input loop and the load
+       return. By the reader's estimate 60 to 80 pH more than the modelled
+       30 pH would take the step past 12.3 dB at tt.
+     - A sweep of the via array, and the board ground it allows in the
+       datasheet.
+     - ``make ground_sweep`` (``runs/ground_sweep/via_sim.log``), 15 to
+       100 pH at tt and ss_hot: step 11.85 to 12.28 dB, K at least 1.13.
+   * - P3
+     - minor
+     - The coupling coefficients are the ratio of the free-wire mutual to
+       the free-wire self inductance, applied to bonds of 1 nH per mm, so
+       every mutual inductance is about 30 % larger than the formula's.
+     - None. The coefficient is kept as the geometric ratio, and its effect
+       was measured.
+     - Scratch sparam decks with every ground coupling 0.77 times as large:
+       the step moves by 0.01 to 0.02 dB at tt and ss_hot.
+   * - P4
+     - minor
+     - The page's bound on the pre-driver loop gain does not hold (it
+       reports 6.5 dB at ff_cold), so nothing showed the loop safe on a
+       scaled package.
+     - The loop run on the scaled package.
+     - ``make ground_sweep`` (``runs/ground_sweep/loop_sim.log``), package
+       at 0.5 and 2 times, ss_hot and ff_cold: phase margin at least
+       79.6 deg, and at ss_hot with twice the package the loop gain stays
+       under 0 dB (peak -1.1 dB).
+   * - P5
+     - minor
+     - The 2 pF on VBN returns to VSSO while the replica sits on VSS. By
+       the reader's estimate the VSSO bounce at full drive lowers VBN by 8
+       to 10 mV in the high range.
+     - Open. It needs a port of ``jd_array`` and a change to its drawing.
+     - None yet.
+   * - P6
+     - minor
+     - The page disagreed with the netlists on the DC block (12 against
+       14.5 pF), on the G2 capacitance and on the new G1 pole.
+     - The page now gives 14.5 pF, 2.35 pF from ``sparam`` and about 3 MHz.
+     - A reading of the page against ``circuit/``.

@@ -43,22 +43,8 @@ def drive(start, steps=STEPS):
 
 def build(runner, corner, vdd):
     """Simulate the blocks in runner's folder and compose the model from them."""
-    # idle currents, so that each block draws the other's through the package
-    runner.start("predrv_op", {"iarray": 0.0})
-    runner.start("back_op", {"ipredrv": 0.0})
-    runner.wait("predrv_op", "back_op")
-    load = {"iarray": blocks.printed(runner.path("back_op.log"), "idle"),
-            "ipredrv": blocks.printed(runner.path("predrv_op.log"), "idle")}
+    load, inmatch, predriver, array = blocks.small_signal(runner)
     predriver_load, array_load = {"iarray": load["iarray"]}, {"ipredrv": load["ipredrv"]}
-
-    runner.start("inmatch_sp")
-    runner.start("predrv_sp", predriver_load)
-    runner.start("back_sp", array_load)
-    runner.wait("inmatch_sp", "predrv_sp", "back_sp")
-    inmatch = blocks.sparams(runner.path("inmatch_sp.txt"))
-    predriver = blocks.sparams(runner.path("predrv_sp.txt"))
-    array = {"high": blocks.sparams(runner.path("back_sp_hi.txt")),
-             "low": blocks.sparams(runner.path("back_sp_lo.txt"))}
 
     # Thevenin sources and loads between the blocks at f0, and the DC block
     # behind each source from its impedance at 10 MHz

@@ -198,3 +198,22 @@ def single(path, columns):
     if abs(table[0, 0] - F0) > 1.0:
         raise SimulationError(f"{path}: taken at {table[0, 0]:.4g} Hz, not {F0:.4g} Hz")
     return table[0, 1:]
+
+
+def small_signal(runner):
+    """Idle currents and the S-parameters of the three blocks, each block drawing the other's current."""
+    runner.start("predrv_op", {"iarray": 0.0})
+    runner.start("back_op", {"ipredrv": 0.0})
+    runner.wait("predrv_op", "back_op")
+    load = {"iarray": printed(runner.path("back_op.log"), "idle"),
+            "ipredrv": printed(runner.path("predrv_op.log"), "idle")}
+
+    runner.start("inmatch_sp")
+    runner.start("predrv_sp", {"iarray": load["iarray"]})
+    runner.start("back_sp", {"ipredrv": load["ipredrv"]})
+    runner.wait("inmatch_sp", "predrv_sp", "back_sp")
+    inmatch = sparams(runner.path("inmatch_sp.txt"))
+    predriver = sparams(runner.path("predrv_sp.txt"))
+    array = {"high": sparams(runner.path("back_sp_hi.txt")),
+             "low": sparams(runner.path("back_sp_lo.txt"))}
+    return load, inmatch, predriver, array

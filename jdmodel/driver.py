@@ -53,6 +53,17 @@ def input_impedance(network, freq_hz, z_load=R0):
     return complex(z11 - z12 * z21 / (z22 + z_load))
 
 
+def cascade(inmatch, predriver, array):
+    """The whole driver, small-signal, from its three blocks."""
+    return inmatch ** predriver ** array
+
+
+def step_db(inmatch, predriver, array, freqs_hz=BAND_HZ):
+    """Gain step of the cascade between the array block's two ranges."""
+    return step_at(cascade(inmatch, predriver, array["high"]),
+                   cascade(inmatch, predriver, array["low"]), freqs_hz)
+
+
 @dataclass
 class Supply:
     """DC power of a block against its drive amplitude."""
@@ -104,7 +115,7 @@ class DriverModel:
 
     # small signal
     def chain(self, range_name):
-        return self.inmatch ** self.predriver ** self.array[range_name]
+        return cascade(self.inmatch, self.predriver, self.array[range_name])
 
     def gain_db(self, range_name, freq_hz=F0):
         net = self.chain(range_name)
@@ -117,7 +128,7 @@ class DriverModel:
         return float(np.max(gain_db(net.s[band, port - 1, port - 1])))
 
     def step_db(self, freqs_hz=BAND_HZ):
-        return step_at(self.chain("high"), self.chain("low"), freqs_hz)
+        return step_db(self.inmatch, self.predriver, self.array, freqs_hz)
 
     def step_error_db(self, freqs_hz=BAND_HZ):
         return np.asarray(self.step_db(freqs_hz)) - NOMINAL_STEP_DB

@@ -12,6 +12,7 @@ import json
 import os
 import re
 import sys
+from collections import namedtuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -201,42 +202,438 @@ def imd3_table(run):
     return "\n".join(lines)
 
 
-def bond_table(paths):
-    """Step, S21 and K against each bond's inductance, from the summary lines of the sweep records."""
-    lines = ["| bond | inductance | S21, high range (dB) | gain step (dB) | least K | S11, worst (dB) | rows |",
+# package model
+NH_PER_MM = 1.0
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SPICE_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
+SIGNAL_PINS = [("RFIN", "RFIN", "RFIN_D"), ("RFOUT", "RFOUT", "RFOUT_D"), ("RANGE", "RANGE", "RANGE_D"),
+               ("VDD", "SUP", "VDD_D")]
+GROUND_PINS = [("VSSO", "VSSO_D"), ("VSS", "VSS_D")]
+PADDLE = "paddle"
+
+
+class Package:
+    def __init__(self, path):
+        self.path = path
+        self.ports = []
+        self.defaults = {}
+        self.inductors = {}
+        self.resistors = {}
+        self.couplings = {}
+        self.read()
+
+    def read(self):
+        if not os.path.isfile(self.path):
+            raise DatasheetError(f"{self.path}: no such package model")
+        with open(self.path) as handle:
+            lines = handle.read().splitlines()
+
+        # SPICE continuation lines belong to the line above
+        statements = []
+        for line in lines:
+            line = re.split(r"[$;]", line, maxsplit=1)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:].strip()
+            else:
+                statements.append(line)
+
+        inside = False
+        for statement in statements:
+            words = statement.split()
+            first = words[0].lower()
+            if first == ".subckt" and len(words) > 1 and words[1].lower() == "jd_package":
+                inside = True
+                self.ports = [word.lower() for word in words[2:] if "=" not in word]
+                self.defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            elif first.startswith(".ends"):
+                if inside:
+                    break
+            elif inside:
+                self.element(words)
+        if not self.ports:
+            raise DatasheetError(f"{self.path}: no .subckt jd_package")
+
+    def element(self, words):
+        name = words[0].lower()
+        if name[0] in "lr" and len(words) >= 4:
+            value = self.value(name, words[3])
+            table = self.inductors if name[0] == "l" else self.resistors
+            table[name] = (words[1].lower(), words[2].lower(), value)
+        elif name[0] == "k" and len(words) >= 4:
+            self.couplings[name] = (words[1].lower(), words[2].lower(), self.value(name, words[3]))
+
+    def value(self, name, word):
+        word = word.lower().strip("{}'")
+        factors = word.split("*")
+
+        # An inductance without the sweep's factor would silently stay put in ground_sweep.
+        if name[0] == "l":
+            if "lscale" not in factors:
+                raise DatasheetError(f"{self.path}: {name} is not scaled by lscale")
+            factors.remove("lscale")
+        factors = [self.defaults.get(factor, factor) for factor in factors]
+        match = SPICE_VALUE.fullmatch(factors[0]) if len(factors) == 1 else None
+        if not match:
+            raise DatasheetError(f"{self.path}: {name} has a value that is not a number: {word}")
+        return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+    def touching(self, table, node, skip=()):
+        return [name for name, (one, two, _) in table.items() if node in (one, two) and name not in skip]
+
+    def far(self, table, name, node):
+        one, two, _ = table[name]
+        return two if one == node else one
+
+    def series(self, inductor, start, end):
+        """The resistor that takes a bond from its far node to the node end."""
+        node = self.far(self.inductors, inductor, start)
+        resistors = [name for name in self.touching(self.resistors, node)
+                     if self.far(self.resistors, name, node) == end]
+        others = self.touching(self.inductors, node, skip=(inductor,))
+        if len(resistors) != 1 or others:
+            raise DatasheetError(f"{self.path}: {inductor} does not reach {end} through one resistor")
+        return self.resistors[resistors[0]][2]
+
+    def port(self, name):
+        if name.lower() not in self.ports:
+            raise DatasheetError(f"{self.path}: jd_package has no port {name}")
+        return name.lower()
+
+
+Pin = namedtuple("Pin", "name lead_h bonds resistances pads", defaults=(None,))
+
+
+def package_pins(package):
+    pins = []
+    for name, board, die in SIGNAL_PINS:
+        board, die = package.port(board), package.port(die)
+        leads = package.touching(package.inductors, board)
+        if len(leads) != 1:
+            raise DatasheetError(f"{package.path}: {name} has {len(leads)} leads where one was expected")
+        node = package.far(package.inductors, leads[0], board)
+        bonds = package.touching(package.inductors, node, skip=leads)
+        if not bonds:
+            raise DatasheetError(f"{package.path}: {name} has no bond")
+        resistances = [package.series(bond, node, die) for bond in bonds]
+        pins.append(Pin(name, package.inductors[leads[0]][2], bonds, resistances))
+
+    for name, die in GROUND_PINS:
+        die = package.port(die)
+        bonds = package.touching(package.inductors, die)
+        if not bonds:
+            raise DatasheetError(f"{package.path}: {name} has no downbond")
+        resistances = [package.series(bond, die, PADDLE) for bond in bonds]
+        pads = []
+        for bond in bonds:
+            digits = re.search(r"(\d+)$", bond)
+            if not digits:
+                raise DatasheetError(f"{package.path}: downbond {bond} does not end in its pad number")
+            pads.append(int(digits.group(1)))
+        pins.append(Pin(name, None, bonds, resistances, pads))
+
+    vias = package.touching(package.inductors, PADDLE)
+    if len(vias) != 1:
+        raise DatasheetError(f"{package.path}: the paddle has {len(vias)} inductors to the board where one "
+                             "was expected")
+    resistance = package.series(vias[0], PADDLE, "0")
+    pins.append(Pin("paddle to board ground", None, vias, [resistance]))
+
+    known = {bond for pin in pins for bond in pin.bonds}
+    for name, (one, two, _) in package.couplings.items():
+        if one not in known or two not in known:
+            raise DatasheetError(f"{package.path}: {name} couples an inductor that is not a bond")
+    return pins
+
+
+def check_couplings(package, pins):
+    """Hold the ground downbonds' K to Neumann's formula at their pad distance."""
+    spec = importlib.util.spec_from_file_location("package_coupling",
+                                                  os.path.join(ROOT, "tools", "package_coupling.py"))
+    formula = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(formula)
+
+    pad = {bond: number for pin in pins if pin.pads for bond, number in zip(pin.bonds, pin.pads)}
+    for name, (one, two, k) in package.couplings.items():
+        if one in pad and two in pad:
+            length_mm = package.inductors[one][2] * 1e9 / NH_PER_MM
+            expected = formula.coupling(abs(pad[one] - pad[two]) * formula.PITCH_MM, length_mm)
+            if abs(k - expected) > 0.0006:
+                raise DatasheetError(f"{package.path}: {name} is {k} but tools/package_coupling.py gives "
+                                     f"{expected:.3f} for pads {pad[one]} and {pad[two]}")
+    return formula.PITCH_MM
+
+
+def plain(value, digits=3):
+    text = f"{value:.{digits}f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def spread(values, digits=3):
+    low, high = plain(min(values), digits), plain(max(values), digits)
+    return low if low == high else f"{low} to {high}"
+
+
+def pad_list(pads):
+    pads = sorted(pads)
+    if len(pads) == 1:
+        return f"pad {pads[0]}"
+    if len(pads) == 2:
+        return f"pads {pads[0]} and {pads[1]}"
+    if pads == list(range(pads[0], pads[-1] + 1)):
+        return f"pads {pads[0]} to {pads[-1]}"
+    return "pads " + ", ".join(str(pad) for pad in pads[:-1]) + f" and {pads[-1]}"
+
+
+def assembly(path):
+    """The package table and its notes, from the package model that every bench includes."""
+    package = Package(path)
+    pins = package_pins(package)
+    pitch_mm = check_couplings(package, pins)
+
+    lines = ["| pin | lead (nH) | bonds | length (mm) | inductance (nH) | resistance (ohm) | coupling |",
              "|---|---|---|---|---|---|---|"]
-    largest = {}
-    pattern = re.compile(r"^sparam tt (lvss|lvdd)=([0-9.]+n): (.*)$")
-    names = {"lvss": "VSS and VSSO", "lvdd": "VDD"}
-    for path in paths:
-        if not os.path.isfile(path):
-            raise DatasheetError(f"{path}: no such record; run make ground_sweep")
-        found = 0
-        with open(path) as handle:
-            for line in handle:
-                match = pattern.match(line.strip())
-                if not match:
-                    continue
-                found += 1
-                figures = dict(item.split("=") for item in match.group(3).split(", "))
-                ends = {key: [float(value) for value in figures[key].split("..")]
-                        for key in ("gain_db", "step_db", "k_min", "s11_db")}
-                met = (ends["gain_db"][0] >= 12 and 11.4 <= ends["step_db"][0] and ends["step_db"][-1] <= 12.6
-                       and ends["k_min"][0] > 1)
-                if met and match.group(1) not in largest.get("failed", set()):
-                    largest[match.group(1)] = match.group(2)
-                elif not met:
-                    largest.setdefault("failed", set()).add(match.group(1))
-                lines.append(f"| {names[match.group(1)]} | {match.group(2)}H | "
-                             f"{ends['gain_db'][0]:.2f} to {ends['gain_db'][-1]:.2f} | "
-                             f"{ends['step_db'][0]:.2f} to {ends['step_db'][-1]:.2f} | {ends['k_min'][0]:.2f} | "
-                             f"{ends['s11_db'][-1]:.2f} | {'met' if met else 'missed'} |")
-        if not found:
-            raise DatasheetError(f"{path}: no sweep summary lines")
-    limits = [f"{largest[key]}H on {names[key]}" for key in ("lvss", "lvdd") if key in largest]
-    text = ("The largest swept inductance at which S21, the gain step and K still meet their rows is "
-            + " and ".join(limits) + ".") if limits else "No swept inductance met every row."
-    return "\n".join(lines) + "\n\n" + text
+    owner = {}
+    for pin in pins:
+        inductances = [package.inductors[bond][2] * 1e9 for bond in pin.bonds]
+        inside, outside = [], {}
+        for one, two, k in package.couplings.values():
+            if one in pin.bonds and two in pin.bonds:
+                inside.append(k)
+            elif one in pin.bonds or two in pin.bonds:
+                other = owner.get(two if one in pin.bonds else one)
+                if other:
+                    outside.setdefault(other, []).append(k)
+        coupling = []
+        if inside:
+            coupling.append(f"{spread(inside)} among its bonds" if len(pin.bonds) > 2 else
+                            f"{spread(inside)} between its bonds")
+        coupling += [f"{spread(values)} to the {other} bonds" for other, values in outside.items()]
+
+        if pin.name.startswith("paddle"):
+            lead, bonds, length = "-", "via array", "-"
+        else:
+            lead = plain(pin.lead_h * 1e9) if pin.lead_h is not None else "none"
+            bonds = f"{len(pin.bonds)} downbonds, {pad_list(pin.pads)}" if pin.pads else str(len(pin.bonds))
+            length = spread([value / NH_PER_MM for value in inductances], 2)
+        lines.append(f"| {pin.name} | {lead} | {bonds} | {length} | {spread(inductances)} | "
+                     f"{spread(pin.resistances)} | {', '.join(coupling) or 'none'} |")
+        for bond in pin.bonds:
+            owner[bond] = pin.name
+
+    grounds = {pin.name: pin.pads for pin in pins if pin.pads}
+    used = [pad for pads in grounds.values() for pad in pads]
+    empty = [pad for pad in range(min(used), max(used) + 1) if pad not in used]
+    rows = " and ".join(f"{name} on {pad_list(pads)}" for name, pads in grounds.items())
+    notes = [
+        f"Bonds are 25 um gold at {NH_PER_MM:g} nH per mm and 0.18 ohm per mm (the skin resistance at 2 GHz). "
+        "The coupling of two parallel bonds is their mutual inductance over the self inductance of one, from "
+        "Neumann's formula for two parallel wires at the pad distance (`tools/package_coupling.py`).",
+        f"The ground downbonds are {rows} of one row at {pitch_mm * 1000:.0f} um pitch"
+        + (f", and {pad_list(empty)} are left empty." if empty else "."),
+        "The order of the ground downbonds is part of the design, because the VSS bonds' coupling to the "
+        "VSSO bonds sets how much the high range loses to the ground return.",
+    ]
+    rf = {pin.name: (pin.lead_h + sum(package.inductors[bond][2] for bond in pin.bonds)) * 1e9
+          for pin in pins if pin.name in ("RFIN", "RFOUT")}
+    return "\n".join(lines), " ".join(notes), rf
+
+
+def netlist_of(log):
+    """Which netlist a signoff sim run used, from its 'Not a sign-off.' line."""
+    if not os.path.isfile(log):
+        raise DatasheetError(f"{log}: no such log")
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            if not line.startswith("Not a sign-off. "):
+                continue
+            words = line[len("Not a sign-off. "):].split(";")[0]
+            if words.startswith("Extracted netlists"):
+                return "extracted layout"
+            if words.startswith("Schematic of "):
+                cells = words[len("Schematic of "):]
+                if "jd_array" in cells:
+                    return "schematic"
+                if not cells.endswith(" more"):
+                    return EXTRACTED
+            raise DatasheetError(f"{log}: cannot tell the netlist from '{line.strip()}'")
+    raise DatasheetError(f"{log}: no 'Not a sign-off.' line naming the netlist")
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SWEEP_LINE = re.compile(r"^sparam (\S+) pkg=(\S+): (.*)$")
+SWEEP_VALUE = re.compile(rf"({NUMBER})(?:\.\.({NUMBER}))?")
+SWEEP_FIGURES = ("gain_db", "step_db", "k_min", "mu_min", "s11_db")
+
+
+def read_sweep(path):
+    """Corner and package scale to the figures of each summary line of the ground sweep."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such record; run make ground_sweep")
+    points = {}
+    with open(path, errors="replace") as handle:
+        for line_number, line in enumerate(handle, start=1):
+            match = SWEEP_LINE.match(line.strip())
+            if not match:
+                continue
+            corner, scale, rest = match.groups()
+            try:
+                scale = float(scale)
+            except ValueError:
+                raise DatasheetError(f"{path}:{line_number}: package scale {scale!r} is not a number") from None
+            rest = re.sub(r" and \d+ more$", "", rest)
+            words = dict(item.split("=", 1) for item in rest.split(", ") if "=" in item)
+            figures = {}
+            for name in SWEEP_FIGURES:
+                value = SWEEP_VALUE.fullmatch(words.get(name, ""))
+                if not value:
+                    raise DatasheetError(f"{path}:{line_number}: no {name} figure for {corner} pkg={scale:g}")
+                figures[name] = [float(end) for end in value.groups() if end is not None]
+            if (corner, scale) in points:
+                raise DatasheetError(f"{path}:{line_number}: {corner} pkg={scale:g} appears twice")
+            points[(corner, scale)] = figures
+    if not points:
+        raise DatasheetError(f"{path}: no 'sparam CORNER pkg=SCALE:' summary lines")
+    return points
+
+
+def rows_met(figures):
+    return (min(figures["gain_db"]) >= 12 and 11.4 <= min(figures["step_db"])
+            and max(figures["step_db"]) <= 12.6 and min(figures["k_min"]) > 1 and min(figures["mu_min"]) > 1)
+
+
+def bond_table(path):
+    """S21, step, K, mu and S11 against the package scale, from the ground sweep's log."""
+    points = read_sweep(path)
+    corners = list(dict.fromkeys(corner for corner, _ in points))
+    lines = ["| corner | package scale | S21, high range (dB) | gain step (dB) | least K | least mu | "
+             "S11, worst (dB) | rows |", "|---|---|---|---|---|---|---|---|"]
+    largest, widest = {}, {}
+    for corner in corners:
+        limit, failed = None, False
+        for scale in sorted(scale for where, scale in points if where == corner):
+            figures = points[(corner, scale)]
+            met = rows_met(figures)
+            failed = failed or not met
+            if not failed:
+                limit = scale
+            lines.append(f"| {corner} | {scale:g} | {min(figures['gain_db']):.2f} to {max(figures['gain_db']):.2f} | "
+                         f"{min(figures['step_db']):.2f} to {max(figures['step_db']):.2f} | "
+                         f"{min(figures['k_min']):.2f} | {min(figures['mu_min']):.3f} | "
+                         f"{max(figures['s11_db']):.2f} | {'met' if met else 'missed'} |")
+        largest[corner], widest[corner] = limit, scale
+
+    reached = {}
+    for corner, limit in largest.items():
+        if limit is not None:
+            reached.setdefault(limit, []).append(corner)
+    missed = [corner for corner, limit in largest.items() if limit is None]
+    text = []
+    if reached:
+        text.append("S21, the step, K and mu are all met up to a package scale of "
+                    + and_list(f"{limit:g} at {and_list(names)}" for limit, names in reached.items()) + ".")
+    if any(largest[corner] == widest[corner] for corner in corners):
+        text.append("No larger scale was swept.")
+    if missed:
+        text.append(f"At {and_list(missed)} not even the smallest swept scale meets all four.")
+    return "\n".join(lines) + "\n\n" + " ".join(text), corners
+
+
+def and_list(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+LOADPULL_HEADING = re.compile(r"^## Gain step into VSWR (\S+):1 at (\S+)$")
+LOADPULL_FIGURES = ("Lowest step", "Highest step", "Lowest high-range gain")
+
+
+def loadpull_table(path):
+    """One table of the load-pull record's corners, with the VSWR and the number of load phases."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such record; run make loadpull")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    sections = re.split(r"^(?=## )", text, flags=re.MULTILINE)
+    sections = [section for section in sections if section.startswith("## ")]
+    if not sections:
+        raise DatasheetError(f"{path}: no corner sections")
+
+    vswrs, phase_counts, corners = set(), set(), []
+    lines = ["| corner | figure | into VSWR 2:1 (dB) | load phase (deg) | frequency (GHz) | into 50 ohm (dB) |",
+             "|---|---|---|---|---|---|"]
+    for section in sections:
+        heading = section.splitlines()[0].strip()
+        match = LOADPULL_HEADING.match(heading)
+        if not match:
+            raise DatasheetError(f"{path}: '{heading}' is not a measured corner")
+        vswr, corner = match.groups()
+        phases = re.search(r"at (\d+) phases", section)
+        if not phases:
+            raise DatasheetError(f"{path}: {corner} does not say at how many load phases it was run")
+        vswrs.add(vswr)
+        phase_counts.add(phases.group(1))
+        corners.append(corner)
+
+        cells = {}
+        for line in section.splitlines():
+            parts = [part.strip() for part in line.strip().strip("|").split("|")]
+            if line.startswith("|") and len(parts) == 5 and parts[0] in LOADPULL_FIGURES:
+                cells[(parts[0], parts[1])] = parts[2:]
+        for figure in LOADPULL_FIGURES:
+            pulled, matched = cells.get((figure, f"VSWR {vswr}:1")), cells.get((figure, "50 ohm"))
+            if not pulled or not matched:
+                raise DatasheetError(f"{path}: {corner} has no '{figure}' row for both loads")
+            try:
+                value, phase, frequency, reference = (float(pulled[0]), float(pulled[1]), float(pulled[2]),
+                                                      float(matched[0]))
+            except ValueError:
+                raise DatasheetError(f"{path}: {corner}, '{figure}' holds a figure that is not a number") from None
+            lines.append(f"| {corner} | {figure[0].lower() + figure[1:]} | {value:.2f} | {phase:.0f} | "
+                         f"{frequency:.2f} | {reference:.2f} |")
+
+    if len(vswrs) != 1 or len(phase_counts) != 1:
+        raise DatasheetError(f"{path}: the corners were run into different loads")
+    vswr = vswrs.pop()
+    lines[0] = lines[0].replace("VSWR 2:1", f"VSWR {vswr}:1")
+    return "\n".join(lines), vswr, int(phase_counts.pop()), corners
+
+
+EDGES_HEADING = re.compile(r"^## Gain step over (\d+) mismatch samples at (\S+)$", re.MULTILINE)
+EDGES_CLOSEST = re.compile(rf"Closest to the ({NUMBER}) to ({NUMBER}) dB window: mean [-+] 3 sigma at "
+                           rf"({NUMBER}) GHz, ({NUMBER}) dB \(({NUMBER}) dB (inside|outside)\)\. "
+                           r"Both edges inside at every frequency: (yes|no)\.")
+
+
+def mismatch_edges(path):
+    """A sentence on the 3-sigma edges of the step where they lie closest to the window."""
+    if not os.path.isfile(path):
+        return "`make mismatch100`, the step under mismatch at ss_hot, has no record yet."
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    heading = EDGES_HEADING.search(text)
+    closest = EDGES_CLOSEST.search(text)
+    if not heading or not closest:
+        raise DatasheetError(f"{path}: no edge table with its closing sentence; run make mismatch100 again")
+    samples, corner = heading.groups()
+    low_limit, high_limit, frequency = closest.group(1), closest.group(2), float(closest.group(3))
+
+    edges = None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("|") and len(cells) == 8 and re.fullmatch(NUMBER, cells[0]):
+            if abs(float(cells[0]) - frequency) < 1e-6:
+                edges = float(cells[4]), float(cells[5])
+    if edges is None:
+        raise DatasheetError(f"{path}: no row at {frequency:.2f} GHz, the frequency its sentence names")
+
+    netlist = netlist_of(os.path.join(os.path.dirname(path), "sim.log"))
+    inside = ("Both edges lie inside the window at every frequency." if closest.group(7) == "yes"
+              else "Not every frequency has both edges inside the window.")
+    return (f"Over {samples} samples at {corner} (`make mismatch100`, {netlist}) the step comes closest to "
+            f"its {low_limit} to {high_limit} dB window at {frequency:.2f} GHz, where mean - 3 sigma is "
+            f"{edges[0]:.2f} dB and mean + 3 sigma is {edges[1]:.2f} dB. {inside}")
 
 
 def read_curve(path):
@@ -259,12 +656,14 @@ def agreement_table(run):
         model = read_curve(os.path.join(folder, "model_curve.csv"))
         model_pin = [pin for pin, _ in model]
         model_gain = [gain for _, gain in model]
-        worst = (0.0, None)
+        worst = None
         for pin, gain in transistors:
             if model_pin[0] - 1e-9 <= pin <= model_pin[-1] + 1e-9:
                 difference = interpolate(pin, model_pin, model_gain) - gain
-                if abs(difference) > abs(worst[0]):
+                if worst is None or abs(difference) > abs(worst[0]):
                     worst = (difference, pin)
+        if worst is None:
+            raise DatasheetError(f"{folder}: the two curves share no input power")
         lines.append(f"| {corner} | {number(run.one('model', 'op1db_tr_dbm', corner))} | "
                      f"{number(run.one('model', 'op1db_dbm', corner))} | "
                      f"{number(run.one('model', 'op1db_dbm', corner) - run.one('model', 'op1db_tr_dbm', corner))} | "
@@ -348,7 +747,7 @@ def electrical(run):
     ])
 
 
-TEMPLATE = """<!-- Generated by tools/datasheet.py from {run}, {array_run}, runs/toggle_full, runs/ground_sweep and signoff/pending. Edit the script, not this file. -->
+TEMPLATE = """<!-- Generated by tools/datasheet.py from {run}, {array_run}, benches/jd_package.inc, the records under runs/ and signoff/pending. Edit the script, not this file. -->
 # jewel-drive
 
 jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It has two gain ranges 12 dB apart, selected by the pin RANGE, and at least 12 dB of gain in the high range. A resistive-feedback pre-driver drives an output array of sixteen cascode cells biased deep in class AB. Four cells are always on and twelve switch with RANGE, and the array's drain sees a class-J load (Ropt (1 + j), Ropt near 20 ohm) with a capacitive second-harmonic termination.
@@ -377,22 +776,36 @@ jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the
 | supply | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
 | source and load | 50 ohm |
-| VDD bond | 1 nH, Q 10 |
-| VSS and VSSO bonds | 0.15 nH each, Q 10, one bond each |
 
-The bond inductances are limits of the assembly. `make ground_sweep` runs the S-parameter bench at tt with the two ground bonds swept together and then with the VDD bond swept, the other bonds at their values above. "Rows" says whether S21 (at least 12 dB), the step (11.4 to 12.6 dB) and K (above 1) are all met.
+## Assembly
+
+The driver is assembled in a 16-lead 3 x 3 mm QFN with an exposed paddle, modelled in `benches/jd_package.inc` and included by every testbench. VSS and VSSO are downbonded to the paddle, which is soldered to the board ground through its via array. The table gives each pin's lead, its bonds and the coupling between parallel bonds as the model holds them.
+
+{package}
+
+{package_notes}
+
+### Package sweep
+
+`make ground_sweep` runs the `sparam` bench ({sweep_netlist}) at {sweep_corners} with every inductance of the package scaled by the factor in the second column. "Rows" says whether S21 (at least 12 dB), the step (11.4 to 12.6 dB), K and mu (both above 1) are all met.
 
 {bonds}
 
 ## Electrical characteristics
 
-Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The bond sweep above and the stress under a RANGE toggle below come from the make targets that they name.
+Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The package sweep above, the mismatch and load-pull records below and the stress under a RANGE toggle come from the make targets that they name.
 
 {electrical}
 
-The step's mismatch sigma at 2.0 GHz is {sigma30:.3f} dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave {sigma300} over 300 samples, on the circuits of one tuning earlier.
+The step's mismatch sigma at 2.0 GHz is {sigma30:.3f} dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave {sigma300} over 300 samples, on the circuits of one tuning earlier. {edges}
 
 Output noise comes from `.noise` on the blocks at 2.0 GHz and is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pre-driver's output noise is carried through the array block's transfer, and the array block adds its own.
+
+## Step into a mismatched PA input
+
+The PA's input is not exactly 50 ohm, and the step must hold into it as well. `make loadpull` takes the high- and low-range S-parameters of the `sparam` bench ({loadpull_netlist}) at {loadpull_corners} and works out the step and the high-range gain from a 50 ohm source into a PA input of VSWR {vswr}:1 at {phases} phases around the ring. The table gives the worst of each over 1.9 to 2.1 GHz with the load phase and frequency where it falls, beside the same figure into 50 ohm.
+
+{loadpull}
 
 ## Curves
 
@@ -426,7 +839,7 @@ Peak voltage across each device and MIM, from the stepped drive up to 6 dB past 
 
 ![jd_array as drawn](jd_array.png)
 
-The drawn array (jd_array) is {area:.0f} um2 (signoff run signoff/jd_array.toml, {array_verdict}). The inductors are lumped with a Q of 10 and sit outside the drawn core: 1.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.30 nH as the drain choke and 1.0 nH in the 2 f0 trap.
+The drawn array (jd_array) is {area:.0f} um2 (signoff run signoff/jd_array.toml, {array_verdict}). The inductors are lumped with a Q of 10 and sit outside the drawn core: 0.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.30 nH as the drain choke and 1.0 nH in the 2 f0 trap. The RFIN lead and bond ({rfin_nh} nH) are in series with the input's 0.2 nH series inductor, and the RFOUT lead and bond ({rfout_nh} nH) with the output network's 3.9 pF series MIM.
 
 ## Open items
 
@@ -443,12 +856,13 @@ def shown(folder):
     return "/".join(os.path.normpath(os.path.abspath(folder)).split(os.sep)[-3:])
 
 
-def main():
-    run = Run(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "jewel_drive"))
-    array_run = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "build", "signoff", "jd_array")
-    out = sys.argv[3] if len(sys.argv) > 3 else os.path.join(ROOT, "doc", "datasheet.md")
+def write_datasheet(run_folder, array_run, out, runs=os.path.join(ROOT, "runs"),
+                    package=os.path.join(ROOT, "benches", "jd_package.inc")):
+    if not os.path.isdir(run_folder):
+        raise DatasheetError(f"{run_folder}: no such run folder")
+    run = Run(run_folder)
 
-    stress, toggle_corner, toggle = stress_table(run, os.path.join(ROOT, "runs", "toggle_full", "sim.log"))
+    stress, toggle_corner, toggle = stress_table(run, os.path.join(runs, "toggle_full", "sim.log"))
     area, verdict = array_area(array_run)
     values = os.path.join(run.folder, "spec", "values.csv")
     if not os.path.isfile(values):
@@ -457,7 +871,7 @@ def main():
         sigma = [float(record["value"]) for record in csv.DictReader(handle) if record["row"] == "step_mismatch"]
     if len(sigma) != 1:
         raise DatasheetError(f"{values}: {len(sigma)} step_mismatch values where one was expected")
-    table300 = os.path.join(ROOT, "runs", "mismatch300", "table.md")
+    table300 = os.path.join(runs, "mismatch300", "table.md")
     sigma300 = "no record"
     if os.path.isfile(table300):
         with open(table300) as handle:
@@ -467,16 +881,33 @@ def main():
     with open(os.path.join(run.folder, "spec", "model", "tt", "model.json")) as handle:
         rapp_rms = json.load(handle)["rapp"]["rms_db"]
 
+    package_table, package_notes, rf = assembly(package)
+    sweep = os.path.join(runs, "ground_sweep", "sim.log")
+    bonds, sweep_corners = bond_table(sweep)
+    loadpull, vswr, phases, loadpull_corners = loadpull_table(os.path.join(runs, "loadpull", "table.md"))
+
     text = TEMPLATE.format(
         run=shown(run.folder), array_run=shown(array_run),
         electrical=electrical(run), sigma30=sigma[0], sigma300=sigma300, rapp_rms=rapp_rms,
+        edges=mismatch_edges(os.path.join(runs, "mismatch100", "edges.md")),
         imd3=imd3_table(run), stress=stress, toggle_corner=toggle_corner, test_run=TEST_RUN,
         dip=max(toggle["vdd_dip_fall_mv"], toggle["vdd_dip_rise_mv"]), area=area,
         array_verdict=verdict, pending=pending_rows(), imd3_lowest=IMD3_LOWEST_DBM,
         agreement=agreement_table(run),
-        bonds=bond_table([os.path.join(ROOT, "runs", "ground_sweep", name) for name in ("sim.log", "supply_sim.log")]))
+        package=package_table, package_notes=package_notes, rfin_nh=plain(rf["RFIN"]), rfout_nh=plain(rf["RFOUT"]),
+        bonds=bonds, sweep_corners=and_list(sweep_corners), sweep_netlist=netlist_of(sweep),
+        loadpull=loadpull, vswr=vswr, phases=phases, loadpull_corners=and_list(loadpull_corners),
+        loadpull_netlist=netlist_of(os.path.join(runs, "loadpull", "sim.log")))
     with open(out, "w") as handle:
         handle.write(text)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = argv[0] if len(argv) > 0 else os.path.join(ROOT, "build", "signoff", "jewel_drive")
+    array_run = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "jd_array")
+    out = argv[2] if len(argv) > 2 else os.path.join(ROOT, "doc", "datasheet.md")
+    write_datasheet(run, array_run, out)
 
 
 if __name__ == "__main__":

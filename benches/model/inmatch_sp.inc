@@ -1,8 +1,10 @@
 * jd_inmatch alone, RFIN to G1
 .include ../../circuit/jewel_drive.sp
-xlvss vss 0 ind_q10 l=0.15n
-xin rfin g1 vss jd_inmatch
-cw_rfin rfin vss 20f
+* RFIN and VSS through the package
+.include package.inc
+rtout rfout 0 50
+xin rfin_d g1 vss jd_inmatch
+cw_rfin rfin_d vss 20f
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 g1 vss dc 0 ac 0 portnum 2 z0 50
 

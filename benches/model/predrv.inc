@@ -14,3 +14,5 @@ cw_g1 g1 vss 15f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 10f
 iarray vdd vsso dc {iarray}
+rtin rfin 0 50
+rtout rfout 0 50

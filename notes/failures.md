@@ -162,3 +162,35 @@ The model is built from three blocks cut at G1 and G2, and is compared with its 
 4. The G2 bias settles through Rb against the DC block, and at 12 ns a step it is still moving in the whole driver (5 mV down over the first ten steps), where the DC block is 14.5 pF. The source in the array block had a 100 pF block, five times slower. With the source's DC block taken from the pre-driver's own output impedance at 10 MHz (14.5 pF), and each block drawing the other's idle current through the package, OP1dB is 13.86 dBm, 0.35 dB high. The PAE of that run read 20.6 % against 23.7 % because both blocks counted the idle current that each draws for the other. Fix: each block's DC power leaves out the current that it draws for the other.
 
 Bench failures met on the way: a 1 F DC block in series with the source stopped the transient with "timestep too small", an `.if` in a deck body made ngspice drop the PDK's parameters ("Undefined parameter [rrdl]"), and a 1 fH inductor standing for a short made the run stiff. The sources and loads between the blocks are now subcircuits that the model bench writes, a series R with a C, or with an L and the DC block.
+
+## Step held only on ideal ground bonds
+
+Every bench returned VSS and VSSO through one 0.15 nH bond each, shorter than any bond wire, and `make ground_sweep` gave a step of 10.98 dB and K of 1.03 at 0.5 nH. The cause is the load current, which returns from the board through the VSSO bond. Its voltage there degenerates the array in proportion to its transconductance, and the pre-driver's feedback resistor senses its drain against VSS, so the difference between VSSO and VSS also feeds back in proportion to the array's current. Both take more gain off the high range. In scratch sparam decks of the extracted array at tt, an ideal VSSO gave 11.87 to 11.98 dB, 0.5 nH on VSSO alone 11.03 to 11.64 dB, 0.5 nH on VSS alone barely moved the step, 0.5 nH in series with the load moved it by 0.03 dB, and neither the pre-driver cascode's body on VSSO nor removing `jd_stab` changed it by more than 0.1 dB. Coupling the VSS bond to the VSSO bond (k = 0.5 in the two-bond case) brought the step to 11.95 to 12.01 dB, so the fix is in the package: the bonds are modelled in `benches/jd_package.inc` and the VSS downbonds are placed so that VSS follows the right share of the VSSO bond voltage. Attempts, all on the 3 x 3 mm QFN with 0.6 mm downbonds, scratch decks at tt unless named:
+
+1. Four VSSO and two VSS downbonds interleaved or side by side in one row: 12.12 to 12.72 dB, rising with frequency. The coupling overcompensated.
+2. Four VSSO downbonds, two empty pads, two VSS downbonds: 12.06 to 12.07 dB at tt and 11.97 to 12.13 dB at every corner (`signoff sim ... sparam`), but with every package inductance doubled K fell to 0.85 at tt and 0.63 at ff_cold with the raised bias, where the gain is 25 dB and S12 rose from -34.7 to -30.3 dB. Doubling the VSSO bonds alone took K to 0.93, so their inductance is the main term.
+3. Eight VSSO downbonds, five empty pads, two VSS downbonds (the design now). A lower `jd_stab` resistor (2.2 kohm) raised K at twice the bonds by only 0.03 and moved the step down by 0.1 dB, so it was left at 4.3 kohm. The results are in the README and `runs/ground_sweep`. With twice the bonds K stays above 1 at tt and ss_hot but not at ss_cold (0.99) and ff_cold (0.76 near 2.9 GHz), in scratch decks.
+
+## S11 moves with the transistor corner
+
+With the RFIN bond absorbed into the input's series inductor, S11 is -14 dB at tt but -7.8 dB at ss_hot and -9.7 dB at ff_cold. The pre-driver's input impedance moves with the corner, and the band-pass match turns that into a shift of its centre: at 2.0 GHz RFIN sees about 56 + j25 ohm at ss_hot and 40 - j20 ohm at ff_cold, so the slow corners are poor at 2.1 GHz and the fast one at 1.9 GHz. The MIM corner is not the cause (the same decks with nominal passives gave the same S11). Attempts, in scratch sparam decks at ss_hot and ff_cold:
+
+1. A grid of the pad resistor (15 to 25 ohm), the series MIM (22 to 36 um) and the shunt inductor (6.5 to 9.5 nH): the best worst case was near -9 dB, because what helps one corner hurts the other.
+2. A resistor across the shunt inductor to lower the match's Q: 400 ohm gave -11.0 dB at ss_hot but -8.7 dB at ff_cold, and 1 dB less gain at ss_hot.
+3. The two together with a smaller series MIM (23.5 um, 7.2 nH): -13.0 dB at ss_hot, -7.1 dB at ff_cold.
+
+The stretch row stays open. A fix needs an input resistance that depends less on the pre-driver's gm.
+
+## Function bench at the edge of its time limit
+
+The function bench ran 2.8 us of 10 ps steps on the extracted array, 57 to 59 minutes of its 60 at each corner when the corners ran together. Most of that time was spent waiting for G1, whose 10 kohm bias against about 14 pF settled with about 200 ns. Attempts:
+
+1. A pulse source with corners every 10 ps from the start of RF, to hold the step there and leave 1 ns steps before it. ngspice cuts the step to a tenth of the distance to the next breakpoint after each one, so the run took 1 ps steps and was slower than before.
+2. The time step left to the truncation-error control and RF from 1.5 us: 12.6 ps steps on average under RF, but the first and the last high-range windows differed by 0.35 dB, because the rectified RF moves the bias again after RF starts.
+3. G1's bias resistor at 2.5 kohm, the bias settled without RF until 300 ns or 700 ns, then RF: the output was still settling 100 ns before the first window, because the rectified RF moves G2 with about 90 ns (3.2 kohm against the 14.5 pF DC block).
+
+Fix: G1 is biased through 2.5 kohm (the pole moves from about 0.8 MHz to 4 MHz, for 0.1 dB of gain), RF starts at 500 ns, and the edges fall at 900 and 1100 ns, on the truncation-error steps. After a RANGE edge G2 jumps by about 10 mV, the charge of the switched cascode gates through the CS devices' Cgd, and settles with about 70 ns, so the gain is within 0.2 dB about 110 ns after the edge (settle_ns) and within 0.05 dB after about 300 ns.
+
+## Model decks read the wrong package
+
+The stepped-drive include named the package as `package.inc`. Read from the model's decks under `benches/model`, ngspice found the model's own `package.inc` first, with its supply source, and `whole_tran` stopped on a second `vsup`. Fix: the package include is `benches/jd_package.inc`, a name that exists once.
