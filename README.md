@@ -38,7 +38,7 @@ The figures below come from one `signoff run signoff/jewel_drive.toml` and one `
 | IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | -19.0 dBc (-21.4 at tt) | ss_cold | model | missed, on the pending list |
 | array step, array alone | 11.4 to 12.6 dB | 11.95 to 12.18 dB | ss_hot, ff_cold | extracted array | met |
 
-The transient gain of the whole driver from power-up (`function`, rows function_tt and function, at least 12 dB) on the last commit: see the closing lines of this section.
+The transient gain of the whole driver from power-up (`function`, rows function_tt and function, at least 12 dB), from `signoff sim signoff/jewel_drive.toml function` at the four corners on the last commit, is at least 15.82 dB (ss_hot) and 16.95 dB at tt, extracted array, and every corner passed the start-up check. The step that this bench prints (12.2 to 12.8 dB) is read 100 ns after each RANGE edge, before G2 has settled, and is not a row. Each corner took about 18 minutes with the four corners side by side.
 
 The step is held at every corner by the package rather than by the cells. With the ground downbonds of `benches/jd_package.inc` scaled from 0.5 to 2 times (`make ground_sweep`, `runs/ground_sweep`) the step stays within 11.85 to 12.25 dB at tt and ss_hot, with K at least 1.01 (tt, twice the package) and mu at least 1.002. The paddle's via array from 15 to 100 pH gives 11.85 to 12.28 dB with K at least 1.13, and the pre-driver loop keeps at least 79.6 deg of phase margin with the package at 0.5 and 2 times at ss_hot and ff_cold. Into a PA input at VSWR 2:1, twelve phases (`make loadpull`, `runs/loadpull`), the step is 11.76 to 12.18 dB at tt and 11.75 to 12.12 dB at ss_hot. Under mismatch at ss_hot, where the step lies closest to its window (`make mismatch100`, 100 samples, `runs/mismatch100`), sigma is 0.058 dB at 2.1 GHz and the 3-sigma edges are 11.73 and 12.08 dB. All of these are from the extracted array.
 
