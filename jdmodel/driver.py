@@ -58,6 +58,17 @@ def cascade(inmatch, predriver, array):
     return inmatch ** predriver ** array
 
 
+def network_gain_db(net, freq_hz=F0):
+    """|S21| of a two-port at one frequency, in dB."""
+    return float(gain_db(net.s[point(net, freq_hz), 1, 0]))
+
+
+def network_match_db(net, port, band_hz=(1.9e9, 2.1e9)):
+    """Worst return loss in the band at port 1 (S11) or 2 (S22), in dB."""
+    band = (net.f >= band_hz[0] - 1.0) & (net.f <= band_hz[1] + 1.0)
+    return float(np.max(gain_db(net.s[band, port - 1, port - 1])))
+
+
 def step_db(inmatch, predriver, array, freqs_hz=BAND_HZ):
     """Gain step of the cascade between the array block's two ranges."""
     return step_at(cascade(inmatch, predriver, array["high"]),
@@ -118,14 +129,10 @@ class DriverModel:
         return cascade(self.inmatch, self.predriver, self.array[range_name])
 
     def gain_db(self, range_name, freq_hz=F0):
-        net = self.chain(range_name)
-        return float(gain_db(net.s[point(net, freq_hz), 1, 0]))
+        return network_gain_db(self.chain(range_name), freq_hz)
 
     def match_db(self, range_name, port, band_hz=(1.9e9, 2.1e9)):
-        """Worst return loss in the band at port 1 (S11) or 2 (S22), in dB."""
-        net = self.chain(range_name)
-        band = (net.f >= band_hz[0] - 1.0) & (net.f <= band_hz[1] + 1.0)
-        return float(np.max(gain_db(net.s[band, port - 1, port - 1])))
+        return network_match_db(self.chain(range_name), port, band_hz)
 
     def step_db(self, freqs_hz=BAND_HZ):
         return step_db(self.inmatch, self.predriver, self.array, freqs_hz)

@@ -3,13 +3,9 @@
 import os
 import sys
 
-import numpy as np
-
-from jdmeas import gain_db
-
 from . import blocks
 from .blocks import Runner, SimulationError
-from .driver import BAND_HZ, F0, cascade, point, step_db
+from .driver import cascade, network_gain_db, network_match_db, step_db
 
 
 def main():
@@ -22,9 +18,8 @@ def main():
         print(f"step_db = {step:.4f}")
     for range_name, tag in (("high", "hi"), ("low", "lo")):
         net = cascade(inmatch, predriver, array[range_name])
-        band = (net.f >= BAND_HZ[0] - 1.0) & (net.f <= BAND_HZ[-1] + 1.0)
-        print(f"gain_{tag}_db = {float(gain_db(net.s[point(net, F0), 1, 0])):.4f}")
-        print(f"s11_{tag}_db = {float(np.max(gain_db(net.s[band, 0, 0]))):.4f}")
+        print(f"gain_{tag}_db = {network_gain_db(net):.4f}")
+        print(f"s11_{tag}_db = {network_match_db(net, 1):.4f}")
 
 
 if __name__ == "__main__":
