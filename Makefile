@@ -6,6 +6,7 @@ ARRAY_CONFIG := signoff/jd_array.toml
 LONG := runs/long.toml
 BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop model_ss
 TYPICAL := build/typical
+CORNERS := tt,ss_hot,ss_cold,ff_cold
 
 .PHONY: all deps typical test pytest layout signoff pending tables mismatch300 mismatch100 ground_sweep toggle_full records datasheet runs
 
@@ -66,13 +67,13 @@ mismatch300: deps layout
 	cp build/runs-mismatch300.log runs/mismatch300/sim.log
 	cp build/runs/mismatch300/spec/table.md runs/mismatch300/table.md
 
-# every inductance of the package scaled together, at tt and ss_hot, then the
-# paddle's via array alone, and the pre-driver loop on the scaled package
+# every inductance of the package scaled together, then the paddle's via
+# array alone, and both loops on the scaled package, at every corner
 ground_sweep: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 --at pkg=0.5,1,1.5,2 --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
-	signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 --at via=15p,60p,100p --out build/runs/via_sweep > build/runs-via_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-via_sweep.log
-	signoff sim $(CONFIG) predrv_loop --corner ss_hot,ff_cold --samples 0 --at pkg=0.5,2 --out build/runs/loop_sweep > build/runs-loop_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-loop_sweep.log
+	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at pkg=0.5,1,1.5,2 -j 8 --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
+	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at via=15p,60p,100p -j 8 --out build/runs/via_sweep > build/runs-via_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-via_sweep.log
+	signoff sim $(CONFIG) predrv_loop stab_loop --corner $(CORNERS) --samples 0 --at pkg=0.5,2 -j 8 --out build/runs/loop_sweep > build/runs-loop_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-loop_sweep.log
 	rm -rf runs/ground_sweep
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log

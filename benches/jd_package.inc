@@ -32,12 +32,16 @@ lbvdd2 vdd_l vdd_b2 {1.0n*lscale}
 rbvdd2 vdd_b2 VDD_D 0.18
 kvdd lbvdd1 lbvdd2 0.48
 
-* grounds: 0.6 mm downbonds to the paddle from one row of pads at 100 um pitch
-* Pads 1 to 8 are VSSO, pads 9 to 13 are left empty, and pads 14 and 15 are
-* VSS. The VSS bonds couple to the VSSO bonds, so VSS follows part of the
-* voltage that the load current drops across the VSSO bonds. That sets how
-* much the high range loses to the ground return against the low range
-* (architecture page, section Grounds and package).
+* grounds: 0.6 mm downbonds to the paddle from pads at 100 um pitch
+* On the first edge, pads 1 to 8 are VSSO, pads 9 to 13 are left empty, and
+* pads 14 and 15 are VSS. The VSS bonds couple to the VSSO bonds, so VSS
+* follows part of the voltage that the load current drops across the VSSO
+* bonds. That sets how much the high range loses to the ground return against
+* the low range (architecture page, section Grounds and package).
+* Pads 31, 33, 35 and 37 on the opposite edge add four VSSO bonds that do not
+* couple to the first row. They shorten the array's return without moving
+* that balance: with eight VSSO bonds alone, K fell to 0.75 near 3 GHz at
+* ff_cold with every inductance doubled.
 lg1 VSSO_D g1 {0.6n*lscale}
 rg1 g1 paddle 0.11
 lg2 VSSO_D g2 {0.6n*lscale}
@@ -58,6 +62,14 @@ lg14 VSS_D g14 {0.6n*lscale}
 rg14 g14 paddle 0.11
 lg15 VSS_D g15 {0.6n*lscale}
 rg15 g15 paddle 0.11
+lg31 VSSO_D g31 {0.6n*lscale}
+rg31 g31 paddle 0.11
+lg33 VSSO_D g33 {0.6n*lscale}
+rg33 g33 paddle 0.11
+lg35 VSSO_D g35 {0.6n*lscale}
+rg35 g35 paddle 0.11
+lg37 VSSO_D g37 {0.6n*lscale}
+rg37 g37 paddle 0.11
 
 * coupling by pad distance, written by tools/package_coupling.py
 k1_2 lg1 lg2 0.431
@@ -105,6 +117,12 @@ k7_15 lg7 lg15 0.094
 k8_14 lg8 lg14 0.122
 k8_15 lg8 lg15 0.107
 k14_15 lg14 lg15 0.431
+k31_33 lg31 lg33 0.288
+k31_35 lg31 lg35 0.173
+k31_37 lg31 lg37 0.122
+k33_35 lg33 lg35 0.288
+k33_37 lg33 lg37 0.173
+k35_37 lg35 lg37 0.288
 
 * paddle to the board ground through its via array
 lvia paddle via {lpaddle*lscale}

@@ -35,7 +35,7 @@ set wr_singlescale
 
 * high range, idle
 op
-sp lin 119 0.1e9 6e9
+sp lin 299 0.1e9 15e9
 wrdata hi_idle.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 1 2e9 2e9
 let cg2_hi_pf = imag(-i(vpg2))/(2*pi*2e9)*1e12
@@ -45,7 +45,7 @@ echo "cg2_hi_pf = $&cg2_hi_pf"
 alterparam rng=0
 reset
 op
-sp lin 119 0.1e9 6e9
+sp lin 299 0.1e9 15e9
 wrdata lo_idle.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 1 2e9 2e9
 let cg2_lo_pf = imag(-i(vpg2))/(2*pi*2e9)*1e12
@@ -55,12 +55,12 @@ echo "cg2_lo_pf = $&cg2_lo_pf"
 alterparam iraise=300u
 reset
 op
-sp lin 119 0.1e9 6e9
+sp lin 299 0.1e9 15e9
 wrdata lo_raised.txt s_1_1 s_2_1 s_1_2 s_2_2
 alterparam rng=1
 reset
 op
-sp lin 119 0.1e9 6e9
+sp lin 299 0.1e9 15e9
 wrdata hi_raised.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

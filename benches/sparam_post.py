@@ -30,14 +30,21 @@ def main():
     index = int(np.argmin(abs(low.f - 2.0e9)))
     print(f"gain_lo_db = {gain_db(low.s[index, 1, 0]):.4f}")
 
-    # stability, 0.1 to 6 GHz
+    # stability: the locked row to 6 GHz, the project's own row to 15 GHz
     for case, net in nets.items():
-        k_min, k_freq = worst_k(net)
-        mu_min, mu_freq = worst_mu(net)
-        print(f"k_min = {k_min:.4f}")
-        print(f"mu_min = {mu_min:.4f}")
-        print(f"note: {case} K least {k_min:.3f} at {k_freq / 1e9:.2f} GHz, "
-              f"mu least {mu_min:.3f} at {mu_freq / 1e9:.2f} GHz")
+        for name, top_hz in (("", 6e9), ("15", 15e9)):
+            part = net[f"0.1-{top_hz / 1e9:g}ghz"]
+            k_min, k_freq = worst_k(part)
+            mu_min, mu_freq = worst_mu(part)
+            print(f"k{name}_min = {k_min:.4f}")
+            print(f"mu{name}_min = {mu_min:.4f}")
+            print(f"note: {case} to {top_hz / 1e9:g} GHz, K least {k_min:.3f} at "
+                  f"{k_freq / 1e9:.2f} GHz, mu least {mu_min:.3f} at {mu_freq / 1e9:.2f} GHz")
+        s11_peak = np.max(abs(net.s[:, 0, 0]))
+        s22_peak = np.max(abs(net.s[:, 1, 1]))
+        print(f"s11_mag_max = {s11_peak:.4f}")
+        print(f"note: {case} |S11| at most {s11_peak:.3f} and |S22| at most "
+              f"{s22_peak:.3f} from 0.1 to 15 GHz")
 
     # input and output match across the band, each range
     for net in (high, low):

@@ -30,11 +30,11 @@ set num_threads=1
 set wr_singlescale
 
 * high range, idle
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata hi_idle_vrun.txt v(sb) i(vprobe)
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata hi_idle_irun.txt v(sb) i(vprobe)
 
 * low range, idle
@@ -42,11 +42,11 @@ alterparam rng=0
 reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata lo_idle_vrun.txt v(sb) i(vprobe)
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata lo_idle_irun.txt v(sb) i(vprobe)
 
 * low range, raised bias
@@ -54,11 +54,11 @@ alterparam iraise=300u
 reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata lo_raised_vrun.txt v(sb) i(vprobe)
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata lo_raised_irun.txt v(sb) i(vprobe)
 
 * high range, raised bias
@@ -66,11 +66,11 @@ alterparam rng=1
 reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata hi_raised_vrun.txt v(sb) i(vprobe)
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac lin 591 0.1e9 6e9
+ac lin 1491 0.1e9 15e9
 wrdata hi_raised_irun.txt v(sb) i(vprobe)
 .endc
 .end

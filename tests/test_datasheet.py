@@ -78,8 +78,8 @@ def test_package_table(datasheet, package):
         "0.431 between its bonds, 0.122 to 0.216 to the VSSO bonds |",
         "| paddle to board ground | - | via array | - | 0.03 | 0.01 | none |",
     ]
-    assert "VSSO on pads 1 to 3 and VSS on pads 6 and 7 of one row at 100 um pitch" in notes
-    assert "pads 4 and 5 are left empty" in notes
+    assert ("from pads at 100 um pitch: VSSO on pads 1 to 3 and VSS on pads 6 and 7 on one edge, "
+            "with pads 4 and 5 left empty.") in notes
     assert rf == {"RFIN": pytest.approx(1.0), "RFOUT": pytest.approx(1.0)}
 
 
@@ -108,6 +108,16 @@ def test_damaged_package_fails(datasheet, package, old, new, message):
     assert old in text
     package.write_text(text.replace(old, new, 1))
     with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.assembly(str(package))
+
+
+def test_downbond_outside_the_rows_fails(datasheet, package):
+    # pad 20 lies between the two rows of tools/package_coupling.py
+    text = package.read_text()
+    text = text.replace("lg7 VSS_D g7", "lg20 VSS_D g20").replace("rg7 g7", "rg20 g20")
+    text = "\n".join(line for line in text.splitlines() if " lg7 " not in line and not line.endswith(" lg7")) + "\n"
+    package.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="pad 20 lie in no row"):
         datasheet.assembly(str(package))
 
 

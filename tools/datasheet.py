@@ -362,7 +362,7 @@ def check_couplings(package, pins):
             if abs(k - expected) > 0.0006:
                 raise DatasheetError(f"{package.path}: {name} is {k} but tools/package_coupling.py gives "
                                      f"{expected:.3f} for pads {pad[one]} and {pad[two]}")
-    return formula.PITCH_MM
+    return formula
 
 
 def plain(value, digits=3):
@@ -379,18 +379,25 @@ def pad_list(pads):
     pads = sorted(pads)
     if len(pads) == 1:
         return f"pad {pads[0]}"
-    if len(pads) == 2:
-        return f"pads {pads[0]} and {pads[1]}"
-    if pads == list(range(pads[0], pads[-1] + 1)):
+    runs = []
+    for pad in pads:
+        if runs and pad == runs[-1][1] + 1:
+            runs[-1][1] = pad
+        else:
+            runs.append([pad, pad])
+    if len(runs) == 1 and len(pads) > 2:
         return f"pads {pads[0]} to {pads[-1]}"
-    return "pads " + ", ".join(str(pad) for pad in pads[:-1]) + f" and {pads[-1]}"
+    words = [str(first) if first == last else f"{first} to {last}" if last > first + 1 else f"{first}, {last}"
+             for first, last in runs]
+    words = ", ".join(words).split(", ")
+    return "pads " + ", ".join(words[:-1]) + f" and {words[-1]}"
 
 
 def assembly(path):
     """The package table and its notes, from the package model that every bench includes."""
     package = Package(path)
     pins = package_pins(package)
-    pitch_mm = check_couplings(package, pins)
+    formula = check_couplings(package, pins)
 
     lines = ["| pin | lead (nH) | bonds | length (mm) | inductance (nH) | resistance (ohm) | coupling |",
              "|---|---|---|---|---|---|---|"]
@@ -422,16 +429,30 @@ def assembly(path):
         for bond in pin.bonds:
             owner[bond] = pin.name
 
+    # one sentence a die edge, in the order of tools/package_coupling.py's rows
     grounds = {pin.name: pin.pads for pin in pins if pin.pads}
-    used = [pad for pads in grounds.values() for pad in pads]
-    empty = [pad for pad in range(min(used), max(used) + 1) if pad not in used]
-    rows = " and ".join(f"{name} on {pad_list(pads)}" for name, pads in grounds.items())
+    edges = []
+    for first_pad, row in formula.GROUND_ROWS.items():
+        span = range(first_pad, first_pad + len(row))
+        on_edge = {name: [pad for pad in pads if pad in span] for name, pads in grounds.items()}
+        used = [pad for pads in on_edge.values() for pad in pads]
+        if not used:
+            continue
+        empty = [pad for pad in range(min(used), max(used) + 1) if pad not in used]
+        names = " and ".join(f"{name} on {pad_list(pads)}" for name, pads in on_edge.items() if pads)
+        edge = "one edge" if not edges else "the opposite edge" if len(edges) == 1 else "another edge"
+        edges.append(f"{names} on {edge}" + (f", with {pad_list(empty)} left empty" if empty else ""))
+    stray = sorted(set(pad for pads in grounds.values() for pad in pads)
+                   - {first + index for first, row in formula.GROUND_ROWS.items() for index in range(len(row))})
+    if stray:
+        raise DatasheetError(f"{package.path}: downbonds on {pad_list(stray)} lie in no row of "
+                             "tools/package_coupling.py")
     notes = [
         f"Bonds are 25 um gold at {NH_PER_MM:g} nH per mm and 0.18 ohm per mm (the skin resistance at 2 GHz). "
         "The coupling of two parallel bonds is their mutual inductance over the self inductance of one, from "
         "Neumann's formula for two parallel wires at the pad distance (`tools/package_coupling.py`).",
-        f"The ground downbonds are {rows} of one row at {pitch_mm * 1000:.0f} um pitch"
-        + (f", and {pad_list(empty)} are left empty." if empty else "."),
+        f"The ground downbonds come from pads at {formula.PITCH_MM * 1000:.0f} um pitch: "
+        + "; ".join(edges) + ". Bonds on different edges do not couple.",
         "The order of the ground downbonds is part of the design, because the VSS bonds' coupling to the "
         "VSSO bonds sets how much the high range loses to the ground return.",
     ]

@@ -5,7 +5,7 @@ Two parallel round wires of length l at distance d have the mutual inductance
 of them the self inductance (mu0 l / 2 pi) (ln(2 l / r) - 0.75). Their ratio
 is the coupling coefficient of the K element.
 
-    python3 tools/package_coupling.py    # prints the K lines of the ground row
+    python3 tools/package_coupling.py    # prints the K lines of the ground rows
 """
 
 import math
@@ -14,8 +14,10 @@ BOND_MM = 0.6
 RADIUS_MM = 0.0125
 PITCH_MM = 0.1
 
-# one character a pad position along the die edge: O is VSSO, S is VSS, x empty
-GROUND_ROW = "OOOOOOOOxxxxxSS"
+# one character a pad position along a die edge: O is VSSO, S is VSS, x empty
+# Each row is keyed by the number of its first pad. Bonds on different edges
+# do not couple.
+GROUND_ROWS = {1: "OOOOOOOOxxxxxSS", 31: "OxOxOxO"}
 
 
 def coupling(distance_mm, length_mm=BOND_MM, radius_mm=RADIUS_MM):
@@ -25,12 +27,13 @@ def coupling(distance_mm, length_mm=BOND_MM, radius_mm=RADIUS_MM):
     return mutual / self_term
 
 
-def k_lines(row=GROUND_ROW, pitch_mm=PITCH_MM):
-    bonds = [index + 1 for index, pad in enumerate(row) if pad in "OS"]
+def k_lines(rows=GROUND_ROWS, pitch_mm=PITCH_MM):
     lines = []
-    for first, one in enumerate(bonds):
-        for two in bonds[first + 1:]:
-            lines.append(f"k{one}_{two} lg{one} lg{two} {coupling((two - one) * pitch_mm):.3f}")
+    for first_pad, row in rows.items():
+        bonds = [first_pad + index for index, pad in enumerate(row) if pad in "OS"]
+        for first, one in enumerate(bonds):
+            for two in bonds[first + 1:]:
+                lines.append(f"k{one}_{two} lg{one} lg{two} {coupling((two - one) * pitch_mm):.3f}")
     return lines
 
 
