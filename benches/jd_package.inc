@@ -2,14 +2,16 @@
 *
 * Board side: RFIN RFOUT RANGE SUP, and the board ground (node 0) under the paddle.
 * Die side: RFIN_D RFOUT_D RANGE_D VDD_D VSS_D VSSO_D. lscale multiplies every
-* inductance of the package, for the assembly sweep, and lpaddle is the
-* inductance of the paddle's via array.
+* inductance of the package, for the assembly sweep, lpaddle is the
+* inductance of the paddle's via array, and lroute that of the on-die route
+* to the second edge's VSSO pads.
 *
 * Bond wires are 25 um gold at 1 nH per mm, with 0.18 ohm per mm, the skin
 * resistance at 2 GHz. Coupling between parallel bonds is the ratio of the
 * mutual inductance of two parallel wires of that length at the pad pitch to
 * the self inductance of one (Neumann's formula, wire radius 12.5 um).
 .subckt jd_package RFIN RFOUT RANGE SUP RFIN_D RFOUT_D RANGE_D VDD_D VSS_D VSSO_D lscale=1 lpaddle=30p
++ lroute=0.3n
 
 * RFIN, RFOUT and RANGE: lead 0.3 nH, one 0.7 mm bond, 0.13 ohm of bond and
 * 0.02 ohm of lead
@@ -38,10 +40,12 @@ kvdd lbvdd1 lbvdd2 0.48
 * follows part of the voltage that the load current drops across the VSSO
 * bonds. That sets how much the high range loses to the ground return against
 * the low range (architecture page, section Grounds and package).
-* Pads 31, 33, 35 and 37 on the opposite edge add four VSSO bonds that do not
-* couple to the first row. They shorten the array's return without moving
-* that balance: with eight VSSO bonds alone, K fell to 0.75 near 3 GHz at
-* ff_cold with every inductance doubled.
+* Pads 31, 33, 35 and 37, on the die edge beside the array and at right
+* angles to the first row, add four VSSO bonds that do not couple to it. They
+* shorten the array's return without moving that balance: with eight VSSO
+* bonds alone, K fell to 0.75 near 3 GHz at ff_cold with every inductance
+* doubled. They reach the array through an on-die route, lroute (0.3 nH, a
+* 0.4 mm strip of top metal 50 um wide), which is not scaled with the package.
 lg1 VSSO_D g1 {0.6n*lscale}
 rg1 g1 paddle 0.11
 lg2 VSSO_D g2 {0.6n*lscale}
@@ -62,13 +66,15 @@ lg14 VSS_D g14 {0.6n*lscale}
 rg14 g14 paddle 0.11
 lg15 VSS_D g15 {0.6n*lscale}
 rg15 g15 paddle 0.11
-lg31 VSSO_D g31 {0.6n*lscale}
+lroute VSSO_D vsso_edge_l {lroute}
+rroute vsso_edge_l vsso_edge 0.05
+lg31 vsso_edge g31 {0.6n*lscale}
 rg31 g31 paddle 0.11
-lg33 VSSO_D g33 {0.6n*lscale}
+lg33 vsso_edge g33 {0.6n*lscale}
 rg33 g33 paddle 0.11
-lg35 VSSO_D g35 {0.6n*lscale}
+lg35 vsso_edge g35 {0.6n*lscale}
 rg35 g35 paddle 0.11
-lg37 VSSO_D g37 {0.6n*lscale}
+lg37 vsso_edge g37 {0.6n*lscale}
 rg37 g37 paddle 0.11
 
 * coupling by pad distance, written by tools/package_coupling.py

@@ -1,11 +1,11 @@
 jewel_drive S-parameters, both ranges, idle and raised array bias
 .include ../circuit/jewel_drive.sp
 .include jd_package.inc
-.param rng=1 iraise=0 pkg=1 via=30p
+.param rng=1 iraise=0 ipraise=0 pkg=1 via=30p route=0.3n
 
 * supply, RF ports and returns through the package
 vsup sup 0 {vdd}
-xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package lscale={pkg} lpaddle={via}
+xpkg rfin rfout range sup rfin_d rfout_d range_d vdd vss vsso jd_package lscale={pkg} lpaddle={via} lroute={route}
 
 * driver, RANGE from a 50 ohm source
 xdut rfin_d rfout_d range_d vdd vss vsso jewel_drive
@@ -14,8 +14,10 @@ rrange rangesrc range 50
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* raised bias: extra replica current lifts each cell to about its mean current at OP1dB
+* raised bias: extra replica current lifts each cell, and the pre-driver, to
+* about its mean current at OP1dB (the pre-driver from 5 to about 9 mA)
 iraise vdd xdut.xo.vbn dc {iraise}
+ipraise vdd xdut.xo.vbp dc {ipraise}
 
 * G2 load probe: the array alone, driven through an ideal DC block
 vprobe psup 0 {vdd}
@@ -39,7 +41,9 @@ sp lin 299 0.1e9 15e9
 wrdata hi_idle.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 1 2e9 2e9
 let cg2_hi_pf = imag(-i(vpg2))/(2*pi*2e9)*1e12
+let gg2_hi_ms = real(-i(vpg2))*1e3
 echo "cg2_hi_pf = $&cg2_hi_pf"
+echo "gg2_hi_ms = $&gg2_hi_ms"
 
 * low range, idle
 alterparam rng=0
@@ -49,10 +53,13 @@ sp lin 299 0.1e9 15e9
 wrdata lo_idle.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 1 2e9 2e9
 let cg2_lo_pf = imag(-i(vpg2))/(2*pi*2e9)*1e12
+let gg2_lo_ms = real(-i(vpg2))*1e3
 echo "cg2_lo_pf = $&cg2_lo_pf"
+echo "gg2_lo_ms = $&gg2_lo_ms"
 
 * raised bias, both ranges
 alterparam iraise=300u
+alterparam ipraise=140u
 reset
 op
 sp lin 299 0.1e9 15e9

@@ -1,7 +1,7 @@
 jewel_drive jd_stab feedback loop gain around the array, Tian probe at its G2 return, both ranges, idle and raised bias
 .include ../circuit/jewel_drive.sp
 .include jd_package.inc
-.param rng=1 iraise=0 pkg=1
+.param rng=1 iraise=0 ipraise=0 pkg=1
 
 * supply, RF ports and returns through the package
 vsup sup 0 {vdd}
@@ -19,6 +19,7 @@ xdut rfin_d rfout_d range_d vdd vss vsso g1 g1 g2 sb jewel_drive_open
 
 * raised bias, as in the sparam bench
 iraise vdd xdut.vbn dc {iraise}
+ipraise vdd xdut.vbp dc {ipraise}
 
 * Tian probe at sb, a voltage run (vprobe 1 V) and a current run (iprobe 1 A)
 * The tables hold v(sb) and i(vprobe) of each run.
@@ -51,6 +52,7 @@ wrdata lo_idle_irun.txt v(sb) i(vprobe)
 
 * low range, raised bias
 alterparam iraise=300u
+alterparam ipraise=140u
 reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0

@@ -37,7 +37,8 @@ open           G2 SB                                the wire loads between block
 jd_inmatch     RFIN G1 VSS                          15 ohm series pad, series 0.2 nH (with the 1.0 nH RFIN bond) and 1.23 pF, shunt 7.85 nH to
                                                     a 9 pF MIM, a lossy trap (34 ohm, 3.27 nH, 0.12 pF) at G1
 jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 384/0.15 under a g5v0d10v5 1000/0.5 cascode with its
-                                                    gate on VDD, 4.0 nH tuned load to VDDP, Rf 325 ohm with 3.6 pF
+                                                    gate on VDD, held by 160 ohm and a 1.8 pF MIM, 4.0 nH tuned
+                                                    load to VDDP, Rf 325 ohm with 3.6 pF
                                                     from the drain to FB, G1 biased from VBP through 2.5 kohm,
                                                     14.5 pF output DC block
 jd_array       G2 DRN VBN RANGE VCAS_SW VDD VSS     16 jd_cell, Rb 3.2 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
@@ -46,7 +47,7 @@ jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d
                                                     X is the cascode source
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
-jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
+jd_stab        DRN G2 VSS                           2.0 kohm in series with 0.2 pF
 jd_outmatch    DRN RFOUT VDD VSS                    1.30 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
                                                     2 f0 in series with 3.9 pF to RFOUT
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
@@ -128,6 +129,14 @@ not to the amplifier's input, so with 15 ohm the ratio k = (50 + 15) /
 1.3 dB at ss_hot and 6.5 dB at ff_cold, and crosses 0 dB just below the band
 at the slow corners.
 
+The cascode's gate is held at RF ground by a 1.8 pF MIM to VSS, with 160 ohm
+in series. Without the resistor the gate's return through the VSS bonds made
+the cascode present a negative resistance at its source near 11 GHz, which
+reached RFIN: at ff_cold |S11| was 1.39 at 10.8 GHz with the package doubled.
+40 ohm cleared it at idle, but not with the stage at the 9 mA it draws at
+OP1dB (``sparam`` raises both stages' bias for that case). The resistor costs
+about 0.2 dB of gain in the band.
+
 The pre-driver idles at about 5 mA and rises in class AB to 9 to 11 mA at
 the driver's OP1dB.
 
@@ -153,7 +162,9 @@ pin          bonds                                     inductance     coupling
 RFIN, RFOUT  lead 0.3 nH, one 0.7 mm bond               1.0 nH         none
 RANGE        lead 0.3 nH, one 0.7 mm bond               1.0 nH         none
 VDD          lead 0.3 nH, two 1.0 mm bonds              1.0 nH each    0.48
-VSSO         eight 0.6 mm downbonds, pads 1 to 8        0.6 nH each    0.11 to 0.43
+VSSO         eight 0.6 mm downbonds, pads 1 to 8, and     0.6 nH each    0.11 to 0.43;
+             four on the edge beside the array, pads               0.12 to 0.29
+             31 to 37 at 200 um, behind 0.3 nH of route                there
 VSS          two 0.6 mm downbonds, pads 14 and 15       0.6 nH each    0.43, and
                                                                        0.06 to 0.12
                                                                        to VSSO
@@ -176,10 +187,21 @@ current. The VSS bonds sit in the same row as the VSSO bonds, with pads 9 to
 13 left empty, so that their mutual coupling makes VSS follow the right share
 of the VSSO bond voltage. Closer VSS bonds overcompensate (the step rises
 with frequency), and uncoupled ones leave the high range short (it falls).
-Eight VSSO bonds rather than four keep K above 1 with every package
-inductance doubled at tt and ss_hot. The bond order is therefore part of the
-design, and ``notes/failures.md`` records the orders that were tried. The
-coupling coefficients come from ``tools/package_coupling.py``.
+The bond order is therefore part of the design, and ``notes/failures.md``
+records the orders that were tried. The coupling coefficients come from
+``tools/package_coupling.py``.
+
+Four more VSSO bonds come from pads 200 um apart on the die edge beside the
+array, at right angles to the first row. They do not couple to the first row,
+so they shorten the array's return without moving the balance between VSSO
+and VSS. An on-die route of about 0.3 nH (0.4 mm of top metal, 50 um wide)
+takes the array's current to them, and the package model carries it as
+``lroute``. With the eight bonds
+of the first row alone, the array's current through them fed back to G2 and
+G1 strongly enough that K fell to 0.75 near 3 GHz at ff_cold with every
+package inductance doubled. With twelve, K and mu stay above 1 from 0.1 to
+15 GHz at every corner with the package from 0.5 to 2 times its inductance
+(``make ground_sweep``).
 
 The step on this package is given in the README at every corner, with the
 sweeps of the package (0.5 to 2 times every inductance) and of the paddle's
@@ -267,6 +289,9 @@ Changes from the planned architecture
     output network.
 13. G1 is biased through 2.5 kohm rather than 10 kohm, which moves the pole
     of G1's bias network from about 0.8 MHz to about 3 MHz.
+14. VSSO has four more downbonds on the die edge beside the array, and the
+    pre-driver's cascode gate returns through 160 ohm, so that the driver is
+    stable to 15 GHz with the package's inductance from 0.5 to 2 times.
 
 Budgets
 -------
@@ -274,7 +299,7 @@ Budgets
 ============================================= ======================== ===============================
 quantity                                      budget                   limit it serves
 ============================================= ======================== ===============================
-S21, high range, 1.9 to 2.1 GHz               at least 13.5 dB, ss_hot gain at least 12 dB
+S21, high range, 1.9 to 2.1 GHz               at least 13.4 dB, ss_hot gain at least 12 dB
 output network loss                           2 dB                     OP1dB, PAE
 OP1dB, high range, 2.0 GHz                    9 dBm at the worst       at least 8 dBm
                                               corner
@@ -282,8 +307,9 @@ supply current at OP1dB, ss_hot: array,       30 + 9 + 0.3 mA          PAE at le
 pre-driver, bias
 gain step, 1.9 to 2.1 GHz, on the package     11.75 to 12.25 dB        11.4 to 12.6 dB
 pre-driver loop phase margin, every crossing  at least 60 deg          at least 45 deg
-jd_stab loop gain, 0.1 to 6 GHz               at most -20 dB           at most -6 dB
+jd_stab loop gain, 0.1 to 15 GHz              at most -12 dB           at most -6 dB
 K and mu, 0.1 to 6 GHz                        at least 1.2             above 1
+K and mu, 0.1 to 15 GHz, package 0.5 to 2x    above 1                  above 1
 peak stress, ff_cold, 6 dB past OP1dB         nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V
 ============================================= ======================== ===============================
 

@@ -78,7 +78,7 @@ def test_package_table(datasheet, package):
         "0.431 between its bonds, 0.122 to 0.216 to the VSSO bonds |",
         "| paddle to board ground | - | via array | - | 0.03 | 0.01 | none |",
     ]
-    assert ("from pads at 100 um pitch: VSSO on pads 1 to 3 and VSS on pads 6 and 7 on one edge, "
+    assert ("from pads at 100 um pitch: VSSO on pads 1 to 3 and VSS on pads 6 and 7 on the first edge, "
             "with pads 4 and 5 left empty.") in notes
     assert rf == {"RFIN": pytest.approx(1.0), "RFOUT": pytest.approx(1.0)}
 

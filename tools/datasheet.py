@@ -268,8 +268,10 @@ class Package:
         word = word.lower().strip("{}'")
         factors = word.split("*")
 
-        # An inductance without the sweep's factor would silently stay put in ground_sweep.
-        if name[0] == "l":
+        # An inductance without the sweep's factor would silently stay put in
+        # ground_sweep. On-die routes (lroute...) are not part of the package and
+        # have their own sweep parameter.
+        if name[0] == "l" and not name.startswith("lroute"):
             if "lscale" not in factors:
                 raise DatasheetError(f"{self.path}: {name} is not scaled by lscale")
             factors.remove("lscale")
@@ -321,10 +323,24 @@ def package_pins(package):
 
     for name, die in GROUND_PINS:
         die = package.port(die)
-        bonds = package.touching(package.inductors, die)
+        bonds, resistances = [], []
+        for first in package.touching(package.inductors, die):
+            if not first.startswith("lroute"):
+                bonds.append(first)
+                resistances.append(package.series(first, die, PADDLE))
+                continue
+
+            # bonds reached through an on-die route and its resistor
+            middle = package.far(package.inductors, first, die)
+            ends = package.touching(package.resistors, middle)
+            if len(ends) != 1 or len(package.touching(package.inductors, middle)) != 1:
+                raise DatasheetError(f"{package.path}: {first} does not lead through one resistor")
+            edge = package.far(package.resistors, ends[0], middle)
+            for bond in package.touching(package.inductors, edge):
+                bonds.append(bond)
+                resistances.append(package.series(bond, edge, PADDLE))
         if not bonds:
             raise DatasheetError(f"{package.path}: {name} has no downbond")
-        resistances = [package.series(bond, die, PADDLE) for bond in bonds]
         pads = []
         for bond in bonds:
             digits = re.search(r"(\d+)$", bond)
@@ -440,19 +456,21 @@ def assembly(path):
             continue
         empty = [pad for pad in range(min(used), max(used) + 1) if pad not in used]
         names = " and ".join(f"{name} on {pad_list(pads)}" for name, pads in on_edge.items() if pads)
-        edge = "one edge" if not edges else "the opposite edge" if len(edges) == 1 else "another edge"
-        edges.append(f"{names} on {edge}" + (f", with {pad_list(empty)} left empty" if empty else ""))
+        edges.append(f"{names} on {formula.EDGES[first_pad]}" + (f", with {pad_list(empty)} left empty" if empty else ""))
     stray = sorted(set(pad for pads in grounds.values() for pad in pads)
                    - {first + index for first, row in formula.GROUND_ROWS.items() for index in range(len(row))})
     if stray:
         raise DatasheetError(f"{package.path}: downbonds on {pad_list(stray)} lie in no row of "
                              "tools/package_coupling.py")
+    routes = "".join(f" The bonds of the second edge reach the array through {plain(value * 1e9)} nH of on-die "
+                     "route, which the package's scale leaves out."
+                     for name, (_, _, value) in package.inductors.items() if name.startswith("lroute"))
     notes = [
         f"Bonds are 25 um gold at {NH_PER_MM:g} nH per mm and 0.18 ohm per mm (the skin resistance at 2 GHz). "
         "The coupling of two parallel bonds is their mutual inductance over the self inductance of one, from "
         "Neumann's formula for two parallel wires at the pad distance (`tools/package_coupling.py`).",
         f"The ground downbonds come from pads at {formula.PITCH_MM * 1000:.0f} um pitch: "
-        + "; ".join(edges) + ". Bonds on different edges do not couple.",
+        + "; ".join(edges) + ". Bonds on edges at right angles do not couple." + routes,
         "The order of the ground downbonds is part of the design, because the VSS bonds' coupling to the "
         "VSSO bonds sets how much the high range loses to the ground return.",
     ]

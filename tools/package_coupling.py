@@ -15,9 +15,10 @@ RADIUS_MM = 0.0125
 PITCH_MM = 0.1
 
 # one character a pad position along a die edge: O is VSSO, S is VSS, x empty
-# Each row is keyed by the number of its first pad. Bonds on different edges
-# do not couple.
+# Each row is keyed by the number of its first pad. Bonds on edges at right
+# angles do not couple.
 GROUND_ROWS = {1: "OOOOOOOOxxxxxSS", 31: "OxOxOxO"}
+EDGES = {1: "the first edge", 31: "the edge beside the array, at right angles to the first"}
 
 
 def coupling(distance_mm, length_mm=BOND_MM, radius_mm=RADIUS_MM):

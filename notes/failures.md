@@ -194,3 +194,16 @@ Fix: G1 is biased through 2.5 kohm (the pole moves from about 0.8 MHz to 4 MHz, 
 ## Model decks read the wrong package
 
 The stepped-drive include named the package as `package.inc`. Read from the model's decks under `benches/model`, ngspice found the model's own `package.inc` first, with its supply source, and `whole_tran` stopped on a second `vsup`. Fix: the package include is `benches/jd_package.inc`, a name that exists once.
+
+## Unstable with the package's inductance doubled
+
+With every inductance of the package at twice its value, K fell to 0.754 and mu to 0.753 near 2.95 GHz at ff_cold (high range, raised bias), and K stayed under 1 from 1.6 to 3.25 GHz. Swept to 15 GHz, the driver was worse above the band: at ff_cold |S11| reached 1.39 near 10.8 GHz with the package doubled, and on the modelled package mu was -0.03 at 12.6 GHz. Scratch sparam decks of the extracted array at ff_cold, swept to 15 GHz, separated the two. With the VSS bonds set to 1 pH the 11 GHz fault went away (K 2.4), so it lives in the pre-driver's return. Doubling the package's groups one at a time put the 3 GHz fault on the VSSO bonds (doubled alone, K 0.955 at 1.8 GHz), while doubled RF, VDD and via inductance alone kept K above 1.13. Attempts:
+
+1. 15 or 40 ohm in series with the pre-driver's cascode gate MIM. 40 ohm cleared the 11 GHz fault at both package scales (K 1.17 at 15 GHz on the modelled package) and left the gain and step within 0.1 dB, but K stayed at 0.871 near 3 GHz with the package doubled.
+2. Loss in or near the band, each with the cascode gate resistor: 100 ohm and 0.3 pF from G1 to VSS, 50 ohm and 0.5 pF from G2 to VSSO or to VSS, 600 ohm across the pre-driver's tank, 50 ohm and 0.5 pF from DRN to VSSO, a series resistor in each VDDP, VDD or VCAS_SW decoupling MIM, a longer trap resistor at G1. The best, at G2 to VSSO, gave K 0.966 at 1.9 GHz for 0.4 dB of gain and S11 of -7.2 dB. Moving the VDDP decoupling to VSS took K to -0.2.
+3. A lower `jd_stab` resistor: 2 kohm gave 0.967, 1.5 kohm 0.987, 1 kohm 1.016 at 1.9 GHz with the package doubled, but for 0.7 dB of gain and with almost no margin.
+4. More VSSO bonds. Filling pads 9 to 13 of the first row coupled them to the VSS bonds and made K worse (0.84 at 11 bonds, 0.46 at 13). Four VSSO bonds on the next edge of the die, at right angles to the first row, which do not couple to the first row, shortened the array's return without moving the balance that holds the step: K 1.039 at ff_cold with the package doubled, least at 15 GHz.
+
+5. A review of attempts 1 and 4 pointed out that the pre-driver draws about 9 mA at OP1dB against 5 mA at idle, and that the far bonds need an on-die route. With the pre-driver's replica raised by 140 uA (about 9 mA), the package doubled and 0.3 nH of route, K fell to 0.89 near 3 GHz at ff_cold and mu to -0.55 near 10.9 GHz with the 40 ohm resistor. 160 ohm cleared 10.9 GHz but left 0.958 at 3 GHz. Route inductance alone, with the pre-driver at idle, held K above 1.01 up to 0.7 nH and gave 0.998 at 1.0 nH. Eight bonds on the second edge instead of four gave 0.971.
+
+Fix: the cascode gate resistor at 160 ohm (one 5.73 x 1.5 um strip), four VSSO bonds on pads 31 to 37 of the edge beside the array behind 0.3 nH of route, and `jd_stab` at 2.0 kohm instead of 4.3 kohm (K 1.019 at ff_cold with the package doubled and both stages raised). The `sparam` and `stab_loop` benches now raise both stages for their raised-bias case. The cost is about 0.6 dB of gain at ss_hot (13.43 dB at the least). `make ground_sweep` (`runs/ground_sweep`) gives K and mu above 1 from 0.1 to 15 GHz at every corner with the package from 0.5 to 2 times, and the step within 11.84 to 12.25 dB.
