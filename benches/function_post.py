@@ -1,4 +1,8 @@
-"""Figures of the function bench: transient gain in each range and settling after each RANGE edge."""
+"""Figures of the function bench: transient gain in each range after power-up.
+
+The low range is read only about 80 ns after its edge, before G2 has
+settled, so the settled step and the settling come from the toggle bench.
+"""
 
 import os
 import sys
@@ -7,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from jdmeas.spice import read_columns  # noqa: E402
-from jdmeas.transient import amplitude_track, crossings, settle_time, tone_amplitude  # noqa: E402
+from jdmeas.transient import crossings, tone_amplitude  # noqa: E402
 
 FREQ_HZ = 2.0e9
 EMF_V = 63.2e-3
@@ -15,7 +19,6 @@ R_SOURCE = 50.0
 R_LOAD = 50.0
 WINDOW_S = 20e-9
 GUARD_S = 2e-9
-BAND_DB = 0.2
 STARTUP_BAND_DB = 0.05
 STARTUP_MARGIN_S = 100e-9
 
@@ -67,21 +70,6 @@ def main():
         )
     print(f"note: after power-up the output stays within {STARTUP_BAND_DB} dB of its "
           f"high-range value from {steady_from * 1e9:.0f} ns")
-
-    # step at each toggle, hi->lo then lo->hi
-    for before, after in ((0, 1), (2, 1)):
-        print(f"step_db = {db(amplitudes[before] / amplitudes[after]):.4f}")
-
-    # settling into each new range
-    for index, edge in enumerate(edges):
-        settled = amplitudes[index + 1]
-        times, track = amplitude_track(time, rfout, FREQ_HZ, edge, windows[index + 1][1])
-        settle = settle_time(times, track, edge, settled, BAND_DB)
-        print(f"settle_ns = {settle * 1e9:.3f}")
-        kind = "falling" if directions[index] < 0 else "rising"
-        print(f"note: after the {kind} edge at {edge * 1e9:.2f} ns the amplitude spans "
-              f"{db(track.min() / settled):+.2f} to {db(track.max() / settled):+.2f} dB "
-              f"of its settled value")
 
 
 if __name__ == "__main__":

@@ -48,13 +48,13 @@ First review
      - major
      - A shared VSS inductance degenerates the array and moves the step.
      - Benches return VSS through 0.15 nH and VDD through 1 nH.
-     - Every bench has the package. ``make ground_sweep`` (``runs/ground_sweep``),
-       on the final circuits with the two ground bonds swept together at tt:
-       the step is 11.55 to 11.88 dB at 0.15 nH, 11.28 to 11.77 dB at 0.3 nH
-       and 10.98 to 11.61 dB at 0.5 nH, where K falls to 1.03. With the split
-       grounds the bond narrows the step (on the first cut's one ground it
-       widened it), and the datasheet states 0.15 nH as the most the assembly
-       may have. The VDD bond moves the step by less than 0.1 dB up to 3 nH.
+     - Every bench has the QFN of ``benches/jd_package.inc``: twelve VSSO
+       downbonds (eight in the first row and four on the edge beside the
+       array behind 0.3 nH of on-die route), two VSS downbonds coupled to the
+       first row, 1.0 nH on each RF pin and 30 pH of paddle vias. ``make
+       ground_sweep`` (``runs/ground_sweep``), every package inductance at
+       0.5 to 2 times at every corner: step 11.84 to 12.25 dB. The VDD bond
+       moves the step by less than 0.1 dB up to 3 nH.
    * - R3
      - major
      - The pre-driver had no bias node, and its thin-oxide drain swung past

@@ -6,17 +6,18 @@ CROSSING_BENCHES := sparam p1db predrv_loop stab_loop startup quiescent
 
 .PHONY: crossings
 
-# Every bench runs at every crossing even after a failure, and the target
-# fails at the end if any run did.
+# The crossings run side by side, each through its benches in turn. Every
+# bench runs at every crossing even after a failure, a failed run leaves a
+# mark under build/crossings, and the target fails at the end if any did.
 crossings: deps layout
-	@failed=""; \
-	rm -rf runs/crossings build/crossings; \
+	@rm -rf runs/crossings build/crossings; \
+	mkdir -p build/crossings; \
 	for corner in $(CROSSING_CORNERS); do \
-	    for bench in $(CROSSING_BENCHES); do \
+	    ( for bench in $(CROSSING_BENCHES); do \
 	        out=build/crossings/$$corner/$$bench; \
 	        log=build/crossings/$$corner-$$bench.log; \
 	        keep=runs/crossings/$$corner/$$bench; \
-	        mkdir -p build/crossings $$keep; \
+	        mkdir -p $$keep; \
 	        echo "signoff sim $(CROSSINGS) $$bench --corner $$corner"; \
 	        start=$$(date +%s); \
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$out > $$log 2>&1; \
@@ -29,9 +30,10 @@ crossings: deps layout
 	        else \
 	            echo "no table was written" > $$keep/table.md; \
 	        fi; \
-	        [ $$status -eq 0 ] || failed="$$failed $$corner/$$bench"; \
-	    done; \
+	        [ $$status -eq 0 ] || touch build/crossings/failed-$$corner-$$bench; \
+	    done ) & \
 	done; \
+	wait; \
 	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
 	        printf '## %s at %s\n\n' $$bench $$corner; \
@@ -41,4 +43,5 @@ crossings: deps layout
 	        echo; \
 	    done; \
 	done > runs/crossings/table.md; \
-	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
+	failed=$$(cd build/crossings && ls failed-* 2>/dev/null | sed 's/^failed-//'); \
+	if [ -n "$$failed" ]; then echo "crossings: failed:" $$failed; exit 1; fi

@@ -1,6 +1,7 @@
-# gain step into a VSWR 2:1 load ring at tt and ss_hot, recorded under runs/loadpull/
+# gain step into a VSWR 2:1 load ring at every corner, recorded under runs/loadpull/
 
 LOADPULL_LOG := build/runs-loadpull.log
+comma := ,
 
 .PHONY: loadpull
 
@@ -10,11 +11,11 @@ LOADPULL_LOG := build/runs-loadpull.log
 loadpull: deps layout
 	@rm -rf build/runs/loadpull runs/loadpull; \
 	mkdir -p build runs/loadpull; \
-	echo "signoff sim $(CONFIG) sparam --corner tt,ss_hot"; \
-	signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 --out build/runs/loadpull > $(LOADPULL_LOG) 2>&1; \
+	echo "signoff sim $(CONFIG) sparam --corner $(CORNERS)"; \
+	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 -j 4 --out build/runs/loadpull > $(LOADPULL_LOG) 2>&1; \
 	sim_status=$$?; \
 	echo "signoff sim exit status $$sim_status" >> $(LOADPULL_LOG); \
-	$(PYTHON) tools/loadpull.py build/runs/loadpull tt ss_hot --table runs/loadpull/table.md > build/runs-loadpull-table.log 2>&1; \
+	$(PYTHON) tools/loadpull.py build/runs/loadpull $(subst $(comma), ,$(CORNERS)) --table runs/loadpull/table.md > build/runs-loadpull-table.log 2>&1; \
 	table_status=$$?; \
 	cat build/runs-loadpull-table.log; \
 	cat build/runs-loadpull-table.log >> $(LOADPULL_LOG); \
