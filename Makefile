@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/jewel_drive.toml
 ARRAY_CONFIG := signoff/jd_array.toml
 LONG := runs/long.toml
-BENCHES := sparam p1db classj quiescent function startup predrv_loop stab_loop model_ss
+BENCHES := sparam p1db classj quiescent function toggle startup predrv_loop stab_loop model_ss
 TYPICAL := build/typical
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 
@@ -62,30 +62,37 @@ mismatch100: deps layout
 
 mismatch300: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) sparam --corner tt --samples 300 --out build/runs/mismatch300 > build/runs-mismatch300.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-mismatch300.log
+	signoff sim $(CONFIG) sparam --corner tt --samples 300 -j 8 --out build/runs/mismatch300 > build/runs-mismatch300.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-mismatch300.log
 	mkdir -p runs/mismatch300
 	cp build/runs-mismatch300.log runs/mismatch300/sim.log
 	cp build/runs/mismatch300/spec/table.md runs/mismatch300/table.md
 
 # every inductance of the package scaled together, then the paddle's via
-# array alone, and both loops on the scaled package, at every corner
+# array alone, the on-die route to the second edge's VSSO bonds alone, and
+# both loops on the scaled package, at every corner
 ground_sweep: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at pkg=0.5,1,1.5,2 -j 8 --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
 	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at via=15p,60p,100p -j 8 --out build/runs/via_sweep > build/runs-via_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-via_sweep.log
+	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at route=0.1n,0.7n -j 8 --out build/runs/route_sweep > build/runs-route_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-route_sweep.log
 	signoff sim $(CONFIG) predrv_loop stab_loop --corner $(CORNERS) --samples 0 --at pkg=0.5,2 -j 8 --out build/runs/loop_sweep > build/runs-loop_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-loop_sweep.log
 	rm -rf runs/ground_sweep
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log
 	cp build/runs-via_sweep.log runs/ground_sweep/via_sim.log
+	cp build/runs-route_sweep.log runs/ground_sweep/route_sim.log
 	cp build/runs-loop_sweep.log runs/ground_sweep/loop_sim.log
 	cp build/runs/ground_sweep/spec/table.md build/runs/ground_sweep/spec/values.csv runs/ground_sweep/
 
 toggle_full: deps layout
 	mkdir -p build
-	signoff sim $(LONG) toggle_full --corner ff_cold --out build/runs/toggle_full > build/runs-toggle_full.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-toggle_full.log
+	signoff sim $(LONG) toggle_full --corner ff_cold,ss_cold -j 2 --out build/runs/toggle_full > build/runs-toggle_full.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-toggle_full.log
+	rm -rf runs/toggle_full
 	mkdir -p runs/toggle_full
 	cp build/runs-toggle_full.log runs/toggle_full/sim.log
+	for corner in ff_cold ss_cold; do \
+		cp build/runs/toggle_full/spec/toggle_full/$$corner/post.log runs/toggle_full/$$corner-post.log || exit 1; \
+	done
 
 # the model at every corner: AM-AM, AM-PM, IMD3 against output power per tone,
 # and the small-signal cascade, each beside its own transistor run

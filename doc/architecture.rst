@@ -108,9 +108,13 @@ Pre-driver
 ----------
 
 The pre-driver is a shunt-feedback stage: a CS device under a cascode with
-its gate at VDD, a tuned load that resonates G2 (2.35 pF, ``cg2_hi_pf`` in
-``sparam``), the cascode's drain and the feedback branch near 2 GHz, and
-Rf in series with a MIM from the drain back to G1. Rf sets the gain and the
+its gate at VDD, a tuned load, and Rf in series with a MIM from the drain
+back to G1. The 4.0 nH load resonates with G2 (2.35 pF, ``cg2_hi_pf`` in
+``sparam``, behind the 14.5 pF DC block), the cascode's drain and the
+feedback branch a little below the band, and the loop gain peaks near
+1.6 GHz (``predrv_loop``). The whole driver's S21 still rises across the
+band, from 13.4 dB at 1.9 GHz to 14.1 dB at 2.1 GHz at ss_hot, because the
+input match and the output network set its slope. Rf sets the gain and the
 input resistance. G1 is biased from VBP through 2.5 kohm, which neither
 terminates the input nor takes part in the loop. The input network is a
 15 ohm series pad and a band-pass L match, whose series branch is capacitive
@@ -301,8 +305,8 @@ quantity                                      budget                   limit it 
 ============================================= ======================== ===============================
 S21, high range, 1.9 to 2.1 GHz               at least 13.4 dB, ss_hot gain at least 12 dB
 output network loss                           2 dB                     OP1dB, PAE
-OP1dB, high range, 2.0 GHz                    9 dBm at the worst       at least 8 dBm
-                                              corner
+OP1dB, high range, 2.0 GHz                    11 dBm at the worst      at least 8 dBm, and PAE
+                                              corner                   at least 15 %
 supply current at OP1dB, ss_hot: array,       30 + 9 + 0.3 mA          PAE at least 15 %
 pre-driver, bias
 gain step, 1.9 to 2.1 GHz, on the package     11.75 to 12.25 dB        11.4 to 12.6 dB

@@ -338,17 +338,99 @@ def test_mismatch_edges_without_log_fails(datasheet, tmp_path):
         datasheet.mismatch_edges(str(path))
 
 
+# toggle_full record
+
+def test_read_toggle(datasheet, tmp_path):
+    ff_cold = toggle_figures(datasheet) | {"vdd_dip_fall_mv": 70.972, "vdd_recovery_rise_ns": 31.25}
+    ss_cold = toggle_figures(datasheet, 2.5)
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", ff_cold), toggle_line("ss_cold", ss_cold)])
+    record = datasheet.read_toggle(str(path))
+    assert set(record) == {"ff_cold", "ss_cold"}
+    assert record["ff_cold"]["vdd_dip_fall_mv"] == 70.972
+    assert record["ff_cold"]["vdd_recovery_rise_ns"] == 31.25
+    assert record["ss_cold"] == ss_cold
+
+
+def test_stress_table_takes_the_worse_corner(datasheet, tmp_path):
+    write_signoff_run(datasheet, tmp_path / "run")
+    ff_cold = toggle_figures(datasheet) | {"peak_vdg_switched_v": 2.9579, "vdd_dip_rise_mv": 71.13,
+                                           "vdd_recovery_fall_ns": 24.0}
+    ss_cold = toggle_figures(datasheet) | {"peak_vdg_switched_v": 2.5, "peak_cell_cas_vds_sw_v": 3.9,
+                                           "vdd_recovery_fall_ns": 41.5}
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ss_cold", ss_cold), toggle_line("ff_cold", ff_cold)])
+    stress, supply = datasheet.stress_table(datasheet.Run(str(tmp_path / "run")), str(path))
+    assert "| switched cell, cascode Vdg | 5.5 | 1.00 | 2.96 (ff_cold) | 2.54 |" in stress
+    assert "| switched cell, cascode Vds | 10.5 | not probed | 3.90 (ss_cold) | 6.60 |" in stress
+    assert "| C_H (DRN to VDD) | 5.0 | 1.00 | not probed | 4.00 |" in stress
+    assert "| ff_cold | low to high | 71.1 | 1.5 |" in supply
+    assert "| ff_cold | high to low | 1.5 | 24.0 |" in supply
+    assert "| ss_cold | high to low | 1.5 | 41.5 |" in supply
+
+
+def test_toggle_missing_corner_fails(datasheet, tmp_path):
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet))])
+    with pytest.raises(datasheet.DatasheetError, match="no toggle_full summary line for ss_cold"):
+        datasheet.read_toggle(str(path))
+
+
+def test_toggle_failed_corner_fails(datasheet, tmp_path):
+    failed = ("toggle_full ss_cold: the post of bench toggle_full exited with 1: ValueError: vbn still moves by "
+              "0.57 mV; see build/runs/toggle_full/spec/toggle_full/ss_cold/post.log\n")
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), failed])
+    with pytest.raises(datasheet.DatasheetError, match="the ss_cold run gave no figures"):
+        datasheet.read_toggle(str(path))
+
+
+def test_toggle_summary_cut_short_fails(datasheet, tmp_path):
+    cut = toggle_line("ss_cold", toggle_figures(datasheet)).rstrip("\n") + " and 2 more\n"
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), cut])
+    with pytest.raises(datasheet.DatasheetError, match="the ss_cold summary line leaves figures out"):
+        datasheet.read_toggle(str(path))
+
+
+def test_toggle_figure_not_a_number_fails(datasheet, tmp_path):
+    line = toggle_line("ss_cold", toggle_figures(datasheet)).replace("rise_ns=1.5", "rise_ns=none")
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), line])
+    with pytest.raises(datasheet.DatasheetError, match="vdd_recovery_rise_ns at ss_cold is not a number: none"):
+        datasheet.read_toggle(str(path))
+
+
+def test_toggle_corner_twice_fails(datasheet, tmp_path):
+    line = toggle_line("ff_cold", toggle_figures(datasheet))
+    path = write_toggle(tmp_path / "sim.log", [line, line, toggle_line("ss_cold", toggle_figures(datasheet))])
+    with pytest.raises(datasheet.DatasheetError, match="ff_cold appears twice"):
+        datasheet.read_toggle(str(path))
+
+
+@pytest.mark.parametrize("name", ["vdd_recovery_rise_ns", "vdd_dip_fall_mv", "peak_mim_out_v",
+                                  "peak_cell_cas_vgs_sw_v"])
+def test_toggle_missing_figure_fails(datasheet, tmp_path, name):
+    write_signoff_run(datasheet, tmp_path / "run")
+    ss_cold = toggle_figures(datasheet)
+    del ss_cold[name]
+    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)),
+                                               toggle_line("ss_cold", ss_cold)])
+    with pytest.raises(datasheet.DatasheetError, match=f"{name} is missing at ss_cold"):
+        datasheet.stress_table(datasheet.Run(str(tmp_path / "run")), str(path))
+
+
+def test_missing_toggle_record_fails(datasheet, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such record; run make toggle_full"):
+        datasheet.read_toggle(str(tmp_path / "sim.log"))
+
+
 # whole datasheet
 
 BENCH_FIGURES = {
     "sparam": ["gain_db", "gain_lo_db", "gain_lo_min_db", "gain_lo_max_db", "step_db", "s11_db", "s22_hi_db",
-               "s22_lo_db", "k_min", "mu_min"],
+               "s22_lo_db", "k_min", "mu_min", "k15_min", "mu15_min"],
     "p1db": ["op1db_dbm", "psat_dbm", "pae_pct", "pae_peak_pct"],
     "quiescent": ["pq_mw"],
-    "function": ["gain_hi_db", "settle_ns"],
+    "function": ["gain_hi_db"],
+    "toggle": ["step_db", "settle_ns"],
     "startup": ["settle_us"],
     "predrv_loop": ["pm_deg"],
-    "stab_loop": ["t_peak_db"],
+    "stab_loop": ["t_peak_db", "t15_peak_db"],
     "model": ["op1db_dbm", "op1db_tr_dbm", "op1db_err_db", "step_db", "imd3_dbc", "am_pm_deg_op1db",
               "noise_hi_dbm_hz", "noise_lo_dbm_hz"],
 }
@@ -378,12 +460,25 @@ def write_signoff_run(datasheet, folder):
         writer.writerow(["step_mismatch", "tt", "0.054", "dB", "schematic"])
 
 
+def toggle_figures(datasheet, value=1.5):
+    names = [*datasheet.TOGGLE, *(key for key, _, _ in datasheet.TOGGLE_ONLY), "vdd_dip_fall_mv",
+             "vdd_dip_rise_mv", "vdd_recovery_fall_ns", "vdd_recovery_rise_ns"]
+    return {name: value for name in names}
+
+
+def toggle_line(corner, figures):
+    return f"toggle_full {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in figures.items()) + "\n"
+
+
+def write_toggle(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(lines) + NETLIST_LINE + "signoff sim exit status 0\n")
+    return path
+
+
 def write_records(datasheet, runs):
-    toggle = [*datasheet.TOGGLE, *(key for key, _, _ in datasheet.TOGGLE_ONLY), "vdd_dip_fall_mv",
-              "vdd_dip_rise_mv"]
-    (runs / "toggle_full").mkdir(parents=True)
-    (runs / "toggle_full" / "sim.log").write_text(
-        "toggle_full ff_cold: " + ", ".join(f"{key}=1.5" for key in toggle) + "\n" + NETLIST_LINE)
+    write_toggle(runs / "toggle_full" / "sim.log",
+                 [toggle_line(corner, toggle_figures(datasheet)) for corner in ("ff_cold", "ss_cold")])
     write_sweep(runs / "ground_sweep" / "sim.log", [sweep_line(corner, scale) for corner in ("tt", "ss_hot")
                                                     for scale in ("0.5", "1.0")])
     (runs / "loadpull").mkdir()
@@ -413,6 +508,8 @@ def test_whole_datasheet(datasheet, whole):
     assert "`make mismatch100`, the step under mismatch at ss_hot, has no record yet." in text
     assert "`make mismatch300` gave no record" in text
     assert "RFIN lead and bond (1.0 nH)" in text and "3.9 pF series MIM" in text
+    assert "| array cell, CS Vgs | 1.95 | 1.00 | 1.50 (ff_cold) | 0.45 |" in text
+    assert "| ss_cold | low to high | 1.5 | 1.5 |" in text
     for stale in ("0.15 nH", "limits of the assembly", "1.2 nH,", "VDD bond |", "{", "}"):
         assert stale not in text
 
@@ -424,7 +521,8 @@ def test_whole_datasheet_with_mismatch_edges(datasheet, whole):
     assert "mean - 3 sigma is 11.70 dB and mean + 3 sigma is 12.30 dB" in out.read_text()
 
 
-@pytest.mark.parametrize("record", ["ground_sweep/sim.log", "loadpull/table.md", "loadpull/sim.log"])
+@pytest.mark.parametrize("record", ["ground_sweep/sim.log", "loadpull/table.md", "loadpull/sim.log",
+                                    "toggle_full/sim.log"])
 def test_whole_datasheet_missing_record_fails(datasheet, whole, record):
     run, array, runs, package, out = whole
     (runs / record).unlink()

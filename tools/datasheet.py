@@ -106,7 +106,9 @@ def load_stress():
     return module.STRESS
 
 
-# toggle_full figure, the p1db stress name that it matches, and what it is
+# corners of make toggle_full, and each toggle_full figure with the p1db
+# stress name that it matches
+TOGGLE_CORNERS = ["ff_cold", "ss_cold"]
 TOGGLE = {
     "peak_cell_cs_vds_on_v": "cell_cs_vds",
     "peak_cell_cs_vgs_v": "cell_cs_vgs",
@@ -152,35 +154,73 @@ STRESS_NAMES = {
 
 
 def read_toggle(path):
-    """Figures of the toggle_full record: its summary line is 'toggle_full CORNER: a=1, b=2'."""
+    """Figures of the toggle_full record by corner: a summary line is 'toggle_full CORNER: a=1, b=2'."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: no such record; run make toggle_full")
+    record = {}
     with open(path) as handle:
         for line in handle:
-            if line.startswith("toggle_full "):
-                corner, _, rest = line.partition(": ")
-                pairs = [item.split("=") for item in rest.strip().split(", ")]
-                return corner.split()[1], {key: float(value) for key, value in pairs}
-    raise DatasheetError(f"{path}: no toggle_full summary line")
+            if not line.startswith("toggle_full "):
+                continue
+            label, _, rest = line.partition(": ")
+            corner = label.split()[1]
+            if corner in record:
+                raise DatasheetError(f"{path}: {corner} appears twice")
+            # signoff sim lists 30 figures of a run at most, and says how many it left out
+            if re.search(r" and \d+ more$", rest.strip()):
+                raise DatasheetError(f"{path}: the {corner} summary line leaves figures out")
+            figures = {}
+            for item in rest.strip().split(", "):
+                key, equals, value = item.partition("=")
+                if not equals:
+                    raise DatasheetError(f"{path}: the {corner} run gave no figures: {rest.strip()}")
+                try:
+                    figures[key] = float(value)
+                except ValueError:
+                    raise DatasheetError(f"{path}: {key} at {corner} is not a number: {value}") from None
+            record[corner] = figures
+    missing = [corner for corner in TOGGLE_CORNERS if corner not in record]
+    if missing:
+        raise DatasheetError(f"{path}: no toggle_full summary line for {and_list(missing)}; run make toggle_full")
+    return record
+
+
+def toggle_figure(record, path, key, corner):
+    if key not in record[corner]:
+        raise DatasheetError(f"{path}: {key} is missing at {corner}")
+    return record[corner][key]
+
+
+def toggle_worst(record, path, key):
+    """Largest value of a toggle_full figure over the corners, and its corner (the first one on a tie)."""
+    values = [(toggle_figure(record, path, key, corner), corner) for corner in TOGGLE_CORNERS]
+    return max(values, key=lambda pair: pair[0])
 
 
 def stress_table(run, toggle_path):
-    corner, toggle = read_toggle(toggle_path)
+    record = read_toggle(toggle_path)
     rows = ["| device or MIM | rating (V) | ff_cold, 6 dB past OP1dB (V) | RANGE toggled at full drive, "
-            f"{corner} (V) | least margin (V) |", "|---|---|---|---|---|"]
+            "worst corner (V) | least margin (V) |", "|---|---|---|---|---|"]
     matched = {value: key for key, value in TOGGLE.items()}
     for name, rating, _, _ in load_stress():
         peak = run.one("p1db", f"peak_{name}_v", "ff_cold")
-        toggled = toggle.get(matched.get(name, ""), None)
-        worst = max(peak, toggled) if toggled is not None else peak
-        shown = number(toggled) if toggled is not None else "not probed"
+        worst, shown = peak, "not probed"
+        if name in matched:
+            toggled, corner = toggle_worst(record, toggle_path, matched[name])
+            worst, shown = max(peak, toggled), f"{number(toggled)} ({corner})"
         rows.append(f"| {STRESS_NAMES[name]} | {rating} | {number(peak)} | {shown} | {number(rating - worst)} |")
     for key, label, rating in TOGGLE_ONLY:
-        if key not in toggle:
-            raise DatasheetError(f"{toggle_path}: {key} is missing")
-        rows.append(f"| {label} | {rating} | not probed | {number(toggle[key])} | "
-                    f"{number(rating - toggle[key])} |")
-    return "\n".join(rows), corner, toggle
+        toggled, corner = toggle_worst(record, toggle_path, key)
+        rows.append(f"| {label} | {rating} | not probed | {number(toggled)} ({corner}) | "
+                    f"{number(rating - toggled)} |")
+
+    supply = ["| corner | RANGE edge | supply dip (mV) | recovery to within 10 mV (ns) |", "|---|---|---|---|"]
+    for corner in TOGGLE_CORNERS:
+        for edge, words in (("fall", "high to low"), ("rise", "low to high")):
+            dip = toggle_figure(record, toggle_path, f"vdd_dip_{edge}_mv", corner)
+            recovery = toggle_figure(record, toggle_path, f"vdd_recovery_{edge}_ns", corner)
+            supply.append(f"| {corner} | {words} | {number(dip, 1)} | {number(recovery, 1)} |")
+    return "\n".join(rows), "\n".join(supply)
 
 
 def imd3_table(run):
@@ -756,6 +796,10 @@ def electrical(run):
             EXTRACTED, typical="min"),
         row("mu", "0.1 to 6 GHz, both ranges, idle and raised bias", sp, "mu_min", "", "", EXTRACTED,
             typical="min"),
+        row("Rollett K", "0.1 to 15 GHz, both ranges, idle and raised bias", sp, "k15_min", "above 1 (own row)", "",
+            EXTRACTED, typical="min"),
+        row("mu", "0.1 to 15 GHz, both ranges, idle and raised bias", sp, "mu15_min", "above 1 (own row)", "",
+            EXTRACTED, typical="min"),
         row("OP1dB", "high range, 2.0 GHz", p1, "op1db_dbm", "at least 8", "dBm", EXTRACTED),
         row("Psat", "high range, 2.0 GHz, at +9 dBm in", p1, "psat_dbm", "", "dBm", EXTRACTED),
         row("PAE at OP1dB", "pre-driver and bias in the DC power", p1, "pae_pct", "at least 15", "%", EXTRACTED),
@@ -764,13 +808,17 @@ def electrical(run):
             corners=["tt"]),
         row("transient gain from power-up", "high range, 2.0 GHz", "function", "gain_hi_db", "at least 12", "dB",
             EXTRACTED),
-        row("range switching time", "to within 0.05 dB, falling and rising RANGE", "function", "settle_ns", "",
-            "ns", EXTRACTED, typical="max", digits=0),
+        row("gain step, settled transient", "2.0 GHz at -20 dBm, each range held to settle", "toggle", "step_db",
+            "11.4 to 12.6 (own row)", "dB", EXTRACTED, typical="middle"),
+        row("range switching time", "to within 0.1 dB, falling and rising RANGE", "toggle", "settle_ns",
+            "at most 1000 (own row)", "ns", EXTRACTED, typical="max", digits=0),
         row("bias start-up", "1 us and 1 ms supply ramps", "startup", "settle_us", "at most 10", "us", EXTRACTED),
         row("pre-driver loop phase margin", "every unity crossing", "predrv_loop", "pm_deg", "at least 45", "deg",
             EXTRACTED, typical="min", digits=1),
         row("jd_stab loop gain peak", "0.1 to 6 GHz", "stab_loop", "t_peak_db", "at most -6", "dB", EXTRACTED,
             typical="max", digits=1),
+        row("jd_stab loop gain peak", "0.1 to 15 GHz", "stab_loop", "t15_peak_db", "at most -6 (own row)", "dB",
+            EXTRACTED, typical="max", digits=1),
         row("model OP1dB", "from the block simulations", md, "op1db_dbm", "", "dBm", MODEL),
         row("model OP1dB error", "against the whole driver on transistors", md, "op1db_err_db",
             "at most 0.5 at tt", "dB", MODEL, corners=["tt"]),
@@ -870,9 +918,13 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 ## Peak stress
 
-Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, {test_run}) and with RANGE toggled at full drive ({toggle_corner}, 6 dB past the input 1 dB point, `make toggle_full`). Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V). The supply dips by {dip:.1f} mV at a RANGE edge at full drive.
+Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, {test_run}) and with RANGE toggled at full drive in the package (`make toggle_full`). The toggle is run at ff_cold and ss_cold with 6 dBm available at 2.0 GHz (6 dB past the input 1 dB point at ff_cold), and its column gives the larger of the two corners and names it. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
 
 {stress}
+
+The table below gives the on-die supply (VDD to VSSO) at each RANGE edge of that run. The dip is the lowest instantaneous supply from 2 ns before the edge to 40 ns after it, below its average before the toggle. It includes the RF ripple, so at full drive it holds the ripple of the high range as well as any step of the average. The supply has recovered once its average over an RF period stays within 10 mV of the value it settles at in the new range, and a recovery of 0 means that the average never left that band.
+
+{toggle_supply}
 
 ## Area and external parts
 
@@ -901,7 +953,7 @@ def write_datasheet(run_folder, array_run, out, runs=os.path.join(ROOT, "runs"),
         raise DatasheetError(f"{run_folder}: no such run folder")
     run = Run(run_folder)
 
-    stress, toggle_corner, toggle = stress_table(run, os.path.join(runs, "toggle_full", "sim.log"))
+    stress, toggle_supply = stress_table(run, os.path.join(runs, "toggle_full", "sim.log"))
     area, verdict = array_area(array_run)
     values = os.path.join(run.folder, "spec", "values.csv")
     if not os.path.isfile(values):
@@ -929,8 +981,7 @@ def write_datasheet(run_folder, array_run, out, runs=os.path.join(ROOT, "runs"),
         run=shown(run.folder), array_run=shown(array_run),
         electrical=electrical(run), sigma30=sigma[0], sigma300=sigma300, rapp_rms=rapp_rms,
         edges=mismatch_edges(os.path.join(runs, "mismatch100", "edges.md")),
-        imd3=imd3_table(run), stress=stress, toggle_corner=toggle_corner, test_run=TEST_RUN,
-        dip=max(toggle["vdd_dip_fall_mv"], toggle["vdd_dip_rise_mv"]), area=area,
+        imd3=imd3_table(run), stress=stress, toggle_supply=toggle_supply, test_run=TEST_RUN, area=area,
         array_verdict=verdict, pending=pending_rows(), imd3_lowest=IMD3_LOWEST_DBM,
         agreement=agreement_table(run),
         package=package_table, package_notes=package_notes, rfin_nh=plain(rf["RFIN"]), rfout_nh=plain(rf["RFOUT"]),
