@@ -68,19 +68,22 @@ mismatch300: deps layout
 	cp build/runs/mismatch300/spec/table.md runs/mismatch300/table.md
 
 # every inductance of the package scaled together, then the paddle's via
-# array alone, the on-die route to the second edge's VSSO bonds alone, and
-# both loops on the scaled package, at every corner
+# array alone, the on-die route to the second edge's VSSO bonds alone, the
+# pre-driver at its mean current at OP1dB, and both loops on the scaled
+# package, at every corner
 ground_sweep: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at pkg=0.5,1,1.5,2 -j 8 --out build/runs/ground_sweep > build/runs-ground_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-ground_sweep.log
 	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at via=15p,60p,100p -j 8 --out build/runs/via_sweep > build/runs-via_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-via_sweep.log
 	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at route=0.1n,0.7n -j 8 --out build/runs/route_sweep > build/runs-route_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-route_sweep.log
+	signoff sim $(CONFIG) sparam --corner $(CORNERS) --samples 0 --at pkg=1,2 --at ipraise=140u -j 8 --out build/runs/predrv_raised > build/runs-predrv_raised.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-predrv_raised.log
 	signoff sim $(CONFIG) predrv_loop stab_loop --corner $(CORNERS) --samples 0 --at pkg=0.5,2 -j 8 --out build/runs/loop_sweep > build/runs-loop_sweep.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-loop_sweep.log
 	rm -rf runs/ground_sweep
 	mkdir -p runs/ground_sweep
 	cp build/runs-ground_sweep.log runs/ground_sweep/sim.log
 	cp build/runs-via_sweep.log runs/ground_sweep/via_sim.log
 	cp build/runs-route_sweep.log runs/ground_sweep/route_sim.log
+	cp build/runs-predrv_raised.log runs/ground_sweep/predrv_raised_sim.log
 	cp build/runs-loop_sweep.log runs/ground_sweep/loop_sim.log
 	cp build/runs/ground_sweep/spec/table.md build/runs/ground_sweep/spec/values.csv runs/ground_sweep/
 

@@ -14,8 +14,9 @@ rrange rangesrc range 50
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* raised bias: extra replica current lifts each cell, and the pre-driver, to
-* about its mean current at OP1dB (the pre-driver from 5 to about 9 mA)
+* raised bias: extra replica current lifts each cell to about its mean
+* current at OP1dB. ipraise (140u lifts the pre-driver from 5 to about 9 mA)
+* is left at 0 here and swept by make ground_sweep.
 iraise vdd xdut.xo.vbn dc {iraise}
 ipraise vdd xdut.xo.vbp dc {ipraise}
 
@@ -59,7 +60,6 @@ echo "gg2_lo_ms = $&gg2_lo_ms"
 
 * raised bias, both ranges
 alterparam iraise=300u
-alterparam ipraise=140u
 reset
 op
 sp lin 299 0.1e9 15e9

@@ -52,7 +52,6 @@ wrdata lo_idle_irun.txt v(sb) i(vprobe)
 
 * low range, raised bias
 alterparam iraise=300u
-alterparam ipraise=140u
 reset
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0

@@ -23,12 +23,13 @@ xm2 D gcas d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100
 + ad=250 as=255 pd=1050 ps=1071
 xrcg VDD gcas VSS sky130_fd_pr__res_high_po w=1.41 l=3
 
-* cascode gate return, 160 ohm in series with the MIM
+* cascode gate return, 58 ohm in series with the MIM
 * With the gate held only by the MIM, the VSS bonds in its return made the
 * cascode's input resistance negative near 11 GHz: |S11| reached 1.39 at
-* ff_cold with the package at twice its inductance. 40 ohm was enough at
-* idle but not at the 9 mA that the stage draws at OP1dB.
-xrcd gcas gcm VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
+* ff_cold with the package at twice its inductance. 160 ohm also held the
+* stage at its 9 mA of OP1dB, but cost 1.6 dB of OP1dB at ss_hot.
+xrcd1 gcas gcm VSS sky130_fd_pr__res_high_po w=5.73 l=0.77
+xrcd2 gcas gcm VSS sky130_fd_pr__res_high_po w=5.73 l=0.77
 xcg1 gcm VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tuned load, resonates G2 and the cascode drain near 2 GHz

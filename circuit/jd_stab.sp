@@ -3,11 +3,10 @@
 * the poly resistor, whose substrate capacitance the kit model carries.
 .subckt jd_stab DRN G2 VSS
 
-* 2.0 kohm
-* The feedback takes more gain off the high range than off the low range.
-* 4.3 kohm left K at 0.96 near 3 GHz at ff_cold with the package doubled and
-* both stages at their mean current at OP1dB.
-xr4 DRN mid VSS sky130_fd_pr__res_high_po w=1.41 l=8
+* 4.3 kohm
+* The feedback takes more gain off the high range than off the low range,
+* which offsets part of the gain that the VSS bond wire adds to the high range.
+xr4 DRN mid VSS sky130_fd_pr__res_high_po w=1.41 l=17.34
 
 * MIM blocks the drain bias, 0.2 pF
 xc4 mid G2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -37,7 +37,7 @@ open           G2 SB                                the wire loads between block
 jd_inmatch     RFIN G1 VSS                          15 ohm series pad, series 0.2 nH (with the 1.0 nH RFIN bond) and 1.23 pF, shunt 7.85 nH to
                                                     a 9 pF MIM, a lossy trap (34 ohm, 3.27 nH, 0.12 pF) at G1
 jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 384/0.15 under a g5v0d10v5 1000/0.5 cascode with its
-                                                    gate on VDD, held by 160 ohm and a 1.8 pF MIM, 4.0 nH tuned
+                                                    gate on VDD, held by 58 ohm and a 1.8 pF MIM, 4.0 nH tuned
                                                     load to VDDP, Rf 325 ohm with 3.6 pF
                                                     from the drain to FB, G1 biased from VBP through 2.5 kohm,
                                                     14.5 pF output DC block
@@ -47,7 +47,7 @@ jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d
                                                     X is the cascode source
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
-jd_stab        DRN G2 VSS                           2.0 kohm in series with 0.2 pF
+jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
 jd_outmatch    DRN RFOUT VDD VSS                    1.30 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
                                                     2 f0 in series with 3.9 pF to RFOUT
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
@@ -113,7 +113,7 @@ back to G1. The 4.0 nH load resonates with G2 (2.35 pF, ``cg2_hi_pf`` in
 ``sparam``, behind the 14.5 pF DC block), the cascode's drain and the
 feedback branch a little below the band, and the loop gain peaks near
 1.6 GHz (``predrv_loop``). The whole driver's S21 still rises across the
-band, from 13.4 dB at 1.9 GHz to 14.1 dB at 2.1 GHz at ss_hot, because the
+band, from 14.1 dB at 1.9 GHz to 15.0 dB at 2.1 GHz at ss_hot, because the
 input match and the output network set its slope. Rf sets the gain and the
 input resistance. G1 is biased from VBP through 2.5 kohm, which neither
 terminates the input nor takes part in the loop. The input network is a
@@ -133,13 +133,14 @@ not to the amplifier's input, so with 15 ohm the ratio k = (50 + 15) /
 1.3 dB at ss_hot and 6.5 dB at ff_cold, and crosses 0 dB just below the band
 at the slow corners.
 
-The cascode's gate is held at RF ground by a 1.8 pF MIM to VSS, with 160 ohm
+The cascode's gate is held at RF ground by a 1.8 pF MIM to VSS, with 58 ohm
 in series. Without the resistor the gate's return through the VSS bonds made
 the cascode present a negative resistance at its source near 11 GHz, which
 reached RFIN: at ff_cold |S11| was 1.39 at 10.8 GHz with the package doubled.
-40 ohm cleared it at idle, but not with the stage at the 9 mA it draws at
-OP1dB (``sparam`` raises both stages' bias for that case). The resistor costs
-about 0.2 dB of gain in the band.
+58 ohm clears it also with the stage raised to the 9 mA it draws at OP1dB.
+A larger resistor (120 ohm and more) also damps the loop near 3 GHz that the
+raised pre-driver brings back with the package doubled (see the review), but
+it lets the gate swing under drive: 160 ohm cost 1.6 dB of OP1dB at ss_hot.
 
 The pre-driver idles at about 5 mA and rises in class AB to 9 to 11 mA at
 the driver's OP1dB.
@@ -294,7 +295,7 @@ Changes from the planned architecture
 13. G1 is biased through 2.5 kohm rather than 10 kohm, which moves the pole
     of G1's bias network from about 0.8 MHz to about 3 MHz.
 14. VSSO has four more downbonds on the die edge beside the array, and the
-    pre-driver's cascode gate returns through 160 ohm, so that the driver is
+    pre-driver's cascode gate returns through 58 ohm, so that the driver is
     stable to 15 GHz with the package's inductance from 0.5 to 2 times.
 
 Budgets
@@ -303,7 +304,7 @@ Budgets
 ============================================= ======================== ===============================
 quantity                                      budget                   limit it serves
 ============================================= ======================== ===============================
-S21, high range, 1.9 to 2.1 GHz               at least 13.4 dB, ss_hot gain at least 12 dB
+S21, high range, 1.9 to 2.1 GHz               at least 13.5 dB, ss_hot gain at least 12 dB
 output network loss                           2 dB                     OP1dB, PAE
 OP1dB, high range, 2.0 GHz                    11 dBm at the worst      at least 8 dBm, and PAE
                                               corner                   at least 15 %
@@ -311,7 +312,7 @@ supply current at OP1dB, ss_hot: array,       30 + 9 + 0.3 mA          PAE at le
 pre-driver, bias
 gain step, 1.9 to 2.1 GHz, on the package     11.75 to 12.25 dB        11.4 to 12.6 dB
 pre-driver loop phase margin, every crossing  at least 60 deg          at least 45 deg
-jd_stab loop gain, 0.1 to 15 GHz              at most -12 dB           at most -6 dB
+jd_stab loop gain, 0.1 to 15 GHz              at most -18 dB           at most -6 dB
 K and mu, 0.1 to 6 GHz                        at least 1.2             above 1
 K and mu, 0.1 to 15 GHz, package 0.5 to 2x    above 1                  above 1
 peak stress, ff_cold, 6 dB past OP1dB         nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V

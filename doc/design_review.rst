@@ -415,3 +415,148 @@ extracted array.
        14.5 pF), on the G2 capacitance and on the new G1 pole.
      - The page now gives 14.5 pF, 2.35 pF from ``sparam`` and about 3 MHz.
      - A reading of the page against ``circuit/``.
+
+Review after the package landing
+--------------------------------
+
+E1 to E6 come from a reading of the design in its QFN: netlists, recorded
+runs and the ``p1db``, ``sparam`` and ``function`` outputs at every corner,
+with short runs of the extracted array. Q1 to Q6 come from a reading of the
+architecture after the stability change (``doc/architecture.rst`` with the
+second-edge VSSO bonds and the damped cascode gate) against the
+specification, by a reader given only those two documents, who worked each
+case by hand and with small ngspice decks of its own on the kit. The results
+in the last column are from the project's benches on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and its result
+   * - E1
+     - critical
+     - With every package inductance at twice its value, K was 0.754 and mu
+       0.753 near 2.95 GHz at ff_cold (high range, raised bias), under 1 from
+       1.6 to 3.25 GHz, and 0.991 near 1.8 GHz at ss_cold. ``make
+       ground_sweep`` ran only tt and ss_hot.
+     - Four more VSSO downbonds on the die edge beside the array, which do
+       not couple to the first row, behind 0.3 nH of on-die route
+       (``notes/failures.md``, six attempts).
+     - ``make ground_sweep`` (``runs/ground_sweep``) at every corner, package
+       at 0.5 to 2 times, idle and with the array's raised bias: K at least
+       1.039 (ff_cold, twice the package) and mu at least 1.0015 from 0.1 to
+       15 GHz, step 11.86 to 12.32 dB. The route swept from 0.1 to 0.7 nH
+       keeps K at least 1.17, and the via array from 15 to 100 pH at least
+       1.04.
+   * - E2
+     - major
+     - Stability was swept only to 6 GHz. At ff_cold with twice the package
+       |S11| was 1.27 at 10 GHz (mu -0.48), and on the modelled package mu
+       was -0.03 at 12.6 GHz.
+     - 58 ohm in series with the pre-driver cascode gate's MIM, which damps
+       the negative resistance that the gate's return through the VSS bonds
+       gave the cascode near 11 GHz. ``sparam`` and ``stab_loop`` sweep to
+       15 GHz.
+     - Project rows ``stability_15``, ``mu_15`` and ``stab_loop_15`` at every
+       corner in ``signoff run``, and the same figures in ``make
+       ground_sweep``: |S11| at most 0.998 from 0.1 to 15 GHz at every corner
+       and package scale.
+   * - E3
+     - major
+     - The large-signal figures come from 12 ns drive steps, before G2 has
+       settled.
+     - Taken with the class-J stage in the next piece of work.
+     - Open. The stress figures of ``toggle_full`` are now read after the
+       bias has settled (E6).
+   * - E4
+     - major
+     - The step falls to about 11.7 dB where the high range is 6 dB under
+       its OP1dB.
+     - Taken with the class-J stage in the next piece of work.
+     - Open.
+   * - E5
+     - major
+     - ``function`` read each range about 80 ns after its RANGE edge, before
+       G2 settled, and gated only the high range's gain, so a slow
+       ``jd_rsw`` or lost VCAS_SW decoupling passed.
+     - A ``toggle`` bench that starts from a settled bias and holds each
+       range for 1.1 us, with the settled step and the settling time after
+       each edge as project rows, and a planted fault in the VCAS_SW
+       decoupling. ``function`` no longer prints a step.
+     - Rows ``toggle_step`` (11.4 to 12.6 dB) and ``toggle_settle`` (at most
+       1 us) at every corner in ``signoff run``, results in the README. The
+       fault ``vcas_sw_decoupling_oversized`` (1.6 nF on VCAS_SW) leaves the
+       low range unsettled 1.1 us after the edge at tt and fails
+       ``toggle_settle``, while the small-signal step moves by 0.2 dB only.
+   * - E6
+     - minor
+     - The recorded ``toggle_full`` predated the package and read the supply
+       89 mV low at ff_cold, while this page quoted dips of 17 to 18 mV.
+     - ``toggle_full`` on the package at ff_cold and ss_cold, with the bias
+       settled for 400 ns before the first edge, the supply's recovery, and
+       VDDP, VBN, VBP and G2 through the toggle.
+     - ``make toggle_full`` (``runs/toggle_full``): 1.883 V on the die at
+       ff_cold and 1.705 V at ss_cold before the toggle. The dips (70 mV at
+       ff_cold, 37 and 17 mV at ss_cold) are the RF ripple of the high range,
+       and the supply averaged over one period stays within 10 mV at every
+       edge. Through the toggle VDDP moves by at most 11.7 mV, VBN by 8.2 mV,
+       VBP by 0.5 mV and G2 by 9.4 mV at ff_cold.
+   * - Q1
+     - critical
+     - The page's budget (9 dBm OP1dB with 39.3 mA at 1.71 V) gives a PAE of
+       about 11 % at ss_hot, under the 15 % limit.
+     - The OP1dB budget restated as 11 dBm at the worst corner, which gives
+       about 18 % with that current.
+     - A reading of the page. The ``pae`` row at every corner in ``signoff
+       run`` (README).
+   * - Q2
+     - major
+     - The second-edge bonds were modelled without the on-die route that
+       reaches them. By the reader's estimate 0.7 to 1.0 nH for a route
+       across the die would undo most of their effect.
+     - The bonds moved to the edge beside the array, and ``lroute`` (0.3 nH)
+       added to the package model with its own sweep.
+     - ``make ground_sweep`` route sweep (``runs/ground_sweep/route_sim.log``):
+       K at least 1.15 up to 0.7 nH at every corner. Scratch sparam decks of
+       the earlier design at ff_cold with twice the package gave 1.012 at
+       0.7 nH and 0.998 at 1.0 nH.
+   * - Q3
+     - major
+     - The cascode gate resistor was sized at idle, while the pre-driver
+       draws about 9 mA at OP1dB and its cascode's gm rises with it.
+     - The resistor went from 39 to 58 ohm, which clears 11 GHz with the
+       pre-driver at about 9 mA. The loop near 3 GHz that the raised
+       pre-driver brings back with the package doubled is open: 120 ohm or
+       more damps it, but 160 ohm cost 1.6 dB of OP1dB at ss_hot.
+     - ``make ground_sweep``, pre-driver raised by 140 uA
+       (``runs/ground_sweep/predrv_raised_sim.log``): K at least 1.008 near
+       11 GHz. With the array raised too, K is 0.743 near 2.9 GHz at ff_cold
+       and 0.994 at tt with twice the package, and at least 1.13 on the
+       modelled package at every corner. On the pending list. No transient
+       at full drive was searched for spurious tones.
+   * - Q4
+     - minor
+     - The twelve off cells load G2 with about 0.7 mS more conductance in
+       the low range, which the page's budget leaves out.
+     - ``sparam`` prints G2's conductance in both ranges beside its
+       capacitance.
+     - ``sparam`` at tt: 2.05 mS in the high range and 2.19 mS in the low
+       range at 2.0 GHz. The measured step already holds its effect.
+   * - Q5
+     - minor
+     - The class-J loads on the page do not derive from one Ropt, and Z(f0)
+       is at about 36 deg rather than 45 deg.
+     - Taken with the class-J stage in the next piece of work.
+     - Open, on the pending list as ``z2_real_part``.
+   * - Q6
+     - minor
+     - The pre-driver's 4.0 nH load cannot resonate near 2 GHz with G2
+       behind the DC block, so the page's description was wrong.
+     - The page says that the load resonates a little below the band, where
+       the loop gain peaks, and gives the driver's S21 slope.
+     - ``predrv_loop``: |T| peaks near 1.6 GHz. ``sparam`` at ss_hot: S21
+       14.1 dB at 1.9 GHz and 15.0 dB at 2.1 GHz.

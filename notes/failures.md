@@ -206,4 +206,6 @@ With every inductance of the package at twice its value, K fell to 0.754 and mu 
 
 5. A review of attempts 1 and 4 pointed out that the pre-driver draws about 9 mA at OP1dB against 5 mA at idle, and that the far bonds need an on-die route. With the pre-driver's replica raised by 140 uA (about 9 mA), the package doubled and 0.3 nH of route, K fell to 0.89 near 3 GHz at ff_cold and mu to -0.55 near 10.9 GHz with the 40 ohm resistor. 160 ohm cleared 10.9 GHz but left 0.958 at 3 GHz. Route inductance alone, with the pre-driver at idle, held K above 1.01 up to 0.7 nH and gave 0.998 at 1.0 nH. Eight bonds on the second edge instead of four gave 0.971.
 
-Fix: the cascode gate resistor at 160 ohm (one 5.73 x 1.5 um strip), four VSSO bonds on pads 31 to 37 of the edge beside the array behind 0.3 nH of route, and `jd_stab` at 2.0 kohm instead of 4.3 kohm (K 1.019 at ff_cold with the package doubled and both stages raised). The `sparam` and `stab_loop` benches now raise both stages for their raised-bias case. The cost is about 0.6 dB of gain at ss_hot (13.43 dB at the least). `make ground_sweep` (`runs/ground_sweep`) gives K and mu above 1 from 0.1 to 15 GHz at every corner with the package from 0.5 to 2 times, and the step within 11.84 to 12.25 dB.
+6. The 160 ohm resistor and `jd_stab` at 2.0 kohm together held K at 1.019 with the package doubled and both stages raised, but `p1db` at ss_hot gave 9.9 dBm of OP1dB and 17.3 % of PAE against 11.5 dBm and 21.2 % with 39 ohm and 4.3 kohm, and the PAE at the ss_hot_rc_low crossing fell to 14.8 %. The resistor lets the cascode's gate swing under drive. With `jd_stab` back at 4.3 kohm and 160 ohm, OP1dB was 10.2 dBm. With 100 ohm and 2.0 kohm, K was 0.991 at 2.2 GHz in the same case, and with 120 ohm 1.002.
+
+Fix: the cascode gate resistor at 58 ohm (two 5.73 x 0.77 um strips), four VSSO bonds on pads 31 to 37 of the edge beside the array behind 0.3 nH of route, and `jd_stab` at 4.3 kohm. `make ground_sweep` (`runs/ground_sweep`) gives K and mu above 1 from 0.1 to 15 GHz at every corner with the package from 0.5 to 2 times (K at least 1.039, ff_cold), with the array's raised bias as the `sparam` bench defines it, and the step within 11.86 to 12.32 dB. With the pre-driver also raised to its mean current at OP1dB (about 9 mA), K is 0.743 near 2.9 GHz at ff_cold and 0.994 at tt with the package doubled, and above 1 at every corner on the modelled package. That case stays open, with the large-signal work, on the pending list.

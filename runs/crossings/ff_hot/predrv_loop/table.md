@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the pre-driver's resistive feedback loop, with its real source and load | at least 45 | 110.49 | deg | ff_hot | 110.49 | 146.77 | met on the schematic |
+| phase margin of the pre-driver's resistive feedback loop, with its real source and load | at least 45 | 125.85 | deg | ff_hot | 125.85 | 167.79 | met on the schematic |
