@@ -44,10 +44,10 @@ def main():
     if list(directions) != [-1, 1]:
         raise ValueError(f"RANGE should fall once and then rise once, not {list(directions)}")
 
-    # settled amplitude at the end of each interval: high, low, high
+    # amplitude at the end of each interval (high, low, high), and whether it has settled
     bounds = [time[0], edges[0], edges[1], time[-1]]
     available_w = EMF_V**2 / (8 * R_SOURCE)
-    settled = []
+    finals, flat = [], []
     for index, name in enumerate(["high", "low", "high"]):
         stop = bounds[index + 1] - GUARD_S
         amplitude = tone_amplitude(time, rfout, FREQ_HZ, stop - WINDOW_S, stop)
@@ -55,32 +55,44 @@ def main():
             raise ValueError(f"no {FREQ_HZ / 1e9:.1f} GHz output in interval {index + 1}")
         earlier = tone_amplitude(time, rfout, FREQ_HZ, stop - 2 * WINDOW_S, stop - WINDOW_S)
         drift = db(amplitude / earlier)
-        if abs(drift) > FLAT_DB:
-            raise ValueError(f"interval {index + 1} has not settled: its last two {WINDOW_S * 1e9:.0f} ns "
-                             f"windows differ by {drift:+.3f} dB, more than {FLAT_DB} dB")
         gain = 10 * np.log10(amplitude**2 / (2 * R_LOAD) / available_w)
-        print(f"note: {name} range settled at {gain:.2f} dB of gain (read at the bench's looser reltol)")
-        settled.append(amplitude)
+        if abs(drift) > FLAT_DB:
+            print(f"note: {name} range (interval {index + 1}) has not settled: its last two "
+                  f"{WINDOW_S * 1e9:.0f} ns windows differ by {drift:+.3f} dB, more than {FLAT_DB} dB")
+        else:
+            print(f"note: {name} range settled at {gain:.2f} dB of gain (read at the bench's looser reltol)")
+        finals.append(amplitude)
+        flat.append(abs(drift) <= FLAT_DB)
 
-    # settled step, high to low and low to high
-    for before in (0, 2):
-        print(f"step_db = {db(settled[before] / settled[1]):.4f}")
+    # settled step, high to low and low to high, only between settled ranges
+    if all(flat):
+        for before in (0, 2):
+            print(f"step_db = {db(finals[before] / finals[1]):.4f}")
+    else:
+        print("note: no step is printed, because a range has not settled")
 
     # settling into each new range
+    # A range that has not settled by its end gives the time to that end as a
+    # lower bound of its settling time.
     for index, edge in enumerate(edges):
         stop = bounds[index + 2] - GUARD_S
-        times, track = amplitude_track(time, rfout, FREQ_HZ, edge, stop)
-        settle = settle_time(times, track, edge, settled[index + 1], BAND_DB)
         kind = "falling" if directions[index] < 0 else "rising"
+        if not flat[index + 1]:
+            print(f"settle_ns = {(stop - edge) * 1e9:.3f}")
+            print(f"note: after the {kind} edge at {edge * 1e9:.1f} ns the output has not settled by "
+                  f"{stop * 1e9:.1f} ns, so settle_ns is a lower bound")
+            continue
+        times, track = amplitude_track(time, rfout, FREQ_HZ, edge, stop)
+        settle = settle_time(times, track, edge, finals[index + 1], BAND_DB)
         print(f"settle_ns = {settle * 1e9:.3f}")
         print(f"note: after the {kind} edge at {edge * 1e9:.1f} ns the output spans "
-              f"{db(track.min() / settled[index + 1]):+.2f} to {db(track.max() / settled[index + 1]):+.2f} dB "
+              f"{db(track.min() / finals[index + 1]):+.2f} to {db(track.max() / finals[index + 1]):+.2f} dB "
               f"of its settled value and stays within {BAND_DB} dB from {settle * 1e9:.1f} ns on")
 
     # cascode gate bus and G2 at the end of each interval, averaged over the last window
     for index, name in enumerate(["high", "low", "high"]):
         stop = bounds[index + 1] - GUARD_S
-        print(f"note: {name} range settled: VCAS_SW {cycle_mean(time, vcas_sw, stop - WINDOW_S, stop):.3f} V, "
+        print(f"note: {name} range at its end: VCAS_SW {cycle_mean(time, vcas_sw, stop - WINDOW_S, stop):.3f} V, "
               f"G2 {cycle_mean(time, g2, stop - WINDOW_S, stop) * 1e3:.1f} mV")
 
 

@@ -490,8 +490,9 @@ in the last column are from the project's benches on the extracted array.
      - Rows ``toggle_step`` (11.4 to 12.6 dB) and ``toggle_settle`` (at most
        1 us) at every corner in ``signoff run``, results in the README. The
        fault ``vcas_sw_decoupling_oversized`` (1.6 nF on VCAS_SW) leaves the
-       low range unsettled 1.1 us after the edge at tt and fails
-       ``toggle_settle``, while the small-signal step moves by 0.2 dB only.
+       output unsettled 1.1 us after at least one edge at every corner and
+       fails ``toggle_settle``, while the small-signal step moves by 0.2 dB
+       only.
    * - E6
      - minor
      - The recorded ``toggle_full`` predated the package and read the supply
@@ -500,11 +501,12 @@ in the last column are from the project's benches on the extracted array.
        settled for 400 ns before the first edge, the supply's recovery, and
        VDDP, VBN, VBP and G2 through the toggle.
      - ``make toggle_full`` (``runs/toggle_full``): 1.883 V on the die at
-       ff_cold and 1.705 V at ss_cold before the toggle. The dips (70 mV at
-       ff_cold, 37 and 17 mV at ss_cold) are the RF ripple of the high range,
+       ff_cold and 1.705 V at ss_cold before the toggle. The dips (72 mV at
+       ff_cold, 40 and 21 mV at ss_cold) are the RF ripple of the high range,
        and the supply averaged over one period stays within 10 mV at every
-       edge. Through the toggle VDDP moves by at most 11.7 mV, VBN by 8.2 mV,
-       VBP by 0.5 mV and G2 by 9.4 mV at ff_cold.
+       edge, so it needs no time to recover. Through the toggle VDDP moves
+       by at most 11.6 mV, VBN by 4.5 mV, VBP by 0.5 mV and G2 by 7.1 mV.
+       The stress table in the datasheet takes the worse of the two corners.
    * - Q1
      - critical
      - The page's budget (9 dBm OP1dB with 39.3 mA at 1.71 V) gives a PAE of
