@@ -32,6 +32,9 @@ def main():
 
     # stability: the locked row to 6 GHz, the project's own row to 15 GHz
     for case, net in nets.items():
+        if net.f[0] > 0.1e9 + 1.0 or net.f[-1] < 15e9 - 1.0:
+            raise ValueError(f"{case}: the sweep runs from {net.f[0] / 1e9:g} to {net.f[-1] / 1e9:g} GHz, "
+                             "not 0.1 to 15 GHz")
         for name, top_hz in (("", 6e9), ("15", 15e9)):
             part = net[f"0.1-{top_hz / 1e9:g}ghz"]
             k_min, k_freq = worst_k(part)

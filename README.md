@@ -1,6 +1,6 @@
 # jewel-drive
 
-jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB, and its load is Ropt (1 + j) with Ropt near 20 ohm. The array is drawn (`layout/jd_array.py`, jd_array.area_um2 = 18830 um2, 178.2 x 105.7 um) and every row of the whole driver is simulated on its extraction. The other blocks are hand-written SPICE on the PDK's devices with estimated wire loads between blocks. The driver sits in a 16-lead 3 x 3 mm QFN with an exposed paddle, modelled in `benches/jd_package.inc` and used by every testbench: the RF bonds are part of the input match and the output network, and the order of the ground downbonds holds the gain step (see the architecture page, section Grounds and package). A Python model (`jdmodel/`) is composed at each corner from simulations of three blocks cut at G1 and G2, and carries the two-tone IMD3 and noise records. The datasheet is [`doc/datasheet.md`](doc/datasheet.md).
+jewel-drive is a 1.9 to 2.1 GHz NB-IoT transmit driver on SKY130 that drives the 50 ohm input of an external PA. It gives at least 12 dB of gain in two ranges 12 dB apart, selected by the pin RANGE, from a 1.71 to 1.89 V supply over -40 to 85 C. The output stage is a class-J array of sixteen cascode cells with capacitive harmonic termination, biased deep in class AB, and its load is Ropt (1 + j) with Ropt near 20 ohm. The array is drawn (`layout/jd_array.py`, jd_array.area_um2 = 18830 um2, 178.2 x 105.7 um) and every row of the whole driver is simulated on its extraction. The other blocks are hand-written SPICE on the PDK's devices with estimated wire loads between blocks. The driver sits in a 16-lead 3 x 3 mm QFN with an exposed paddle, modelled in `benches/jd_package.inc` and used by every testbench: the RF bonds are part of the input match and the output network, the order of the ground downbonds holds the gain step, and four more VSSO downbonds on the edge beside the array keep the driver stable with the package's inductance doubled (see the architecture page, section Grounds and package). A Python model (`jdmodel/`) is composed at each corner from simulations of three blocks cut at G1 and G2, and carries the two-tone IMD3 and noise records. The datasheet is [`doc/datasheet.md`](doc/datasheet.md).
 
 ```
  RFIN -> jd_inmatch -> G1 -> jd_predrv -> G2 -> jd_array (16 cells) -> DRN -> jd_outmatch -> RFOUT
@@ -18,39 +18,42 @@ The blocks, their ports and the changes from the original plan are described in 
 
 ## Results
 
-The figures below come from one `signoff run signoff/jewel_drive.toml` and one `signoff run signoff/jd_array.toml` on the working tree of the last commit but one, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics, every bench in the QFN. That run also makes the 30-sample mismatch run at tt and plants the faults. In that run the `function` bench read its first gain 20 ns before a RANGE edge at 900 ns, and its start-up check failed at ss_hot and ss_cold (the output was still settling 59 and 68 ns before the first window), so the last commit moves the edges to 1050 and 1150 ns. The function figures at every corner below come from `signoff sim signoff/jewel_drive.toml function` on the last commit. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+The figures below come from one `.ci/run` (`make test`: `signoff run signoff/jewel_drive.toml` and `signoff run signoff/jd_array.toml`) on a fresh clone of commit 86cbc2f with an empty HOME, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics, every bench in the QFN. That run also makes the 30-sample mismatch run at tt and plants the faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Rows marked "own" are the project's rows in `signoff/jewel_drive.toml`, beside the locked ones.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 14.09 dB (18.77 at most) | ss_hot, 1.9 GHz | extracted array | met |
-| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.91 to 12.09 dB | ss_hot 2.1 GHz, ff_cold | extracted array | met |
-| gain step under mismatch, sigma at 2.0 GHz, 30 samples | at most 0.1333 dB | 0.057 dB | tt | extracted array | met |
-| OP1dB, high range, 2.0 GHz | at least 8 dBm | 12.07 dBm (14.34 at tt) | ss_hot | extracted array | met |
-| PAE at OP1dB | at least 15 % | 22.8 % | ss_hot | extracted array | met |
-| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 1.25 | ff_cold | extracted array | met |
+| S21, high range, 1.9 to 2.1 GHz | at least 12 dB | 14.12 dB (18.83 at most) | ss_hot, 1.9 GHz | extracted array | met |
+| gain step, 1.9 to 2.1 GHz | 11.4 to 12.6 dB | 11.92 to 12.10 dB | ss_hot 2.1 GHz, ff_cold | extracted array | met |
+| gain step under mismatch, sigma at 2.0 GHz, 30 samples | at most 0.1333 dB | 0.050 dB | tt | extracted array | met |
+| OP1dB, high range, 2.0 GHz | at least 8 dBm | 11.39 dBm (14.07 at tt) | ss_hot | extracted array | met |
+| PAE at OP1dB | at least 15 % | 21.2 % | ss_hot | extracted array | met |
+| Rollett K, 0.1 to 6 GHz, both ranges, idle and raised bias | above 1 | 1.38 | ff_cold | extracted array | met |
+| K and mu, 0.1 to 15 GHz (own) | above 1 | K 1.175, mu 1.0015 | ff_cold | extracted array | met |
 | quiescent supply power, high range | at most 40 mW | 17.3 mW | tt | extracted array | met |
 | bias start-up after a 1 us and a 1 ms ramp | at most 10 us | 0 us | all corners | extracted array | met |
-| pre-driver loop phase margin, every unity crossing | at least 45 deg | 79.4 deg | ff_cold | extracted array | met |
-| jd_stab loop gain, 0.1 to 6 GHz | at most -6 dB | -19.9 dB | ff_cold | extracted array | met |
-| S11, both ranges (stretch) | at most -10 dB | -7.80 dB (-12.9 at tt) | ss_hot | extracted array | missed, on the pending list |
-| model OP1dB against the transistors, at typical | at most 0.5 dB | 0.19 dB (0.24 at ss_hot, outside the row) | tt | model | met |
-| model gain step (the project's own row, `model_ss`) | 11.4 to 12.6 dB | 11.92 to 12.19 dB | ss_hot, ff_cold | model | met |
-| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | -19.0 dBc (-21.4 at tt) | ss_cold | model | missed, on the pending list |
-| array step, array alone | 11.4 to 12.6 dB | 11.95 to 12.18 dB | ss_hot, ff_cold | extracted array | met |
+| transient gain from power-up, high range (`function`) | at least 12 dB | 15.72 dB (16.98 at tt) | ss_hot | extracted array | met |
+| settled transient step (`toggle`, own) | 11.4 to 12.6 dB | 11.89 to 12.19 dB | ff_cold, ss_cold | extracted array | met |
+| settling after a RANGE edge to 0.1 dB (`toggle`, own) | at most 1 us | 284 ns | ss_hot, rising edge | extracted array | met |
+| pre-driver loop phase margin, every unity crossing | at least 45 deg | 79.3 deg | ff_cold | extracted array | met |
+| jd_stab loop gain, 0.1 to 6 GHz and to 15 GHz (own) | at most -6 dB | -20.1 dB | ff_cold | extracted array | met |
+| S11, both ranges (stretch) | at most -10 dB | -7.00 dB (-11.44 at tt) | ss_hot | extracted array | missed, on the pending list |
+| model OP1dB against the transistors, at typical | at most 0.5 dB | 0.22 dB | tt | model | met |
+| model gain step (own, `model_ss`) | 11.4 to 12.6 dB | 11.92 to 12.19 dB | ss_hot, ff_cold | model | met |
+| IMD3 at 2 dBm per tone (stretch) | at most -30 dBc | -19.2 dBc (-21.5 at tt) | ss_cold | model | missed, on the pending list |
 
-The transient gain of the whole driver from power-up (`function`, rows function_tt and function, at least 12 dB), from `signoff sim signoff/jewel_drive.toml function` at the four corners on the last commit, is at least 15.82 dB (ss_hot) and 16.95 dB at tt, extracted array, and every corner passed the start-up check. The step that this bench prints (12.2 to 12.8 dB) is read 100 ns after each RANGE edge, before G2 has settled, and is not a row. Each corner took about 18 minutes with the four corners side by side.
+The settled step and the settling come from the `toggle` bench, which starts from the operating point with a 2.0 GHz tone at -20 dBm and holds each range for 1.1 us, so that any settling time up to the 1 us limit can be read. Per corner, the step is 11.96 and 12.07 dB at tt (falling and rising edge), 12.07 and 12.08 dB at ss_hot, 12.18 and 12.19 dB at ss_cold and 11.90 and 11.89 dB at ff_cold, and the output is within 0.1 dB of its settled value 207 and 159 ns after the edges at tt, 230 and 284 ns at ss_hot, 200 and 235 ns at ss_cold and 157 and 179 ns at ff_cold. The bench runs at ngspice's default reltol, which at tt read the step within 0.02 dB of a run at the project's 1e-4 in half the time. The planted fault `vcas_sw_decoupling_oversized` (1.6 nF on VCAS_SW instead of 16 pF) leaves the output unsettled 1.1 us after at least one edge at every corner, so `toggle_settle` reads at least 1.1 us, while the small-signal step moves by only 0.2 dB. `function` reads the low range only about 80 ns after its edge and now prints the high range's gain alone.
 
-The step is held at every corner by the package rather than by the cells. With the ground downbonds of `benches/jd_package.inc` scaled from 0.5 to 2 times (`make ground_sweep`, `runs/ground_sweep`) the step stays within 11.85 to 12.25 dB at tt and ss_hot, with K at least 1.01 (tt, twice the package) and mu at least 1.002. The paddle's via array from 15 to 100 pH gives 11.85 to 12.28 dB with K at least 1.13, and the pre-driver loop keeps at least 79.6 deg of phase margin with the package at 0.5 and 2 times at ss_hot and ff_cold. Into a PA input at VSWR 2:1, twelve phases (`make loadpull`, `runs/loadpull`), the step is 11.76 to 12.18 dB at tt and 11.75 to 12.12 dB at ss_hot. Under mismatch at ss_hot, where the step lies closest to its window (`make mismatch100`, 100 samples, `runs/mismatch100`), sigma is 0.058 dB at 2.1 GHz and the 3-sigma edges are 11.73 and 12.08 dB. All of these are from the extracted array.
+The driver is stable with the package's spread. With every inductance of `benches/jd_package.inc` scaled from 0.5 to 2 times at every corner (`make ground_sweep`, `runs/ground_sweep`), K and mu stay above 1 from 0.1 to 15 GHz in both ranges, idle and with the array's raised bias: K is least at ff_cold with twice the package (1.039, at 15 GHz and near 2.1 GHz), mu at least 1.0015, and the step stays within 11.86 to 12.32 dB. The on-die route to the second edge's bonds from 0.1 to 0.7 nH keeps K at least 1.17, and the paddle's via array from 15 to 100 pH at least 1.04. The pre-driver loop keeps at least 79 deg of phase margin with the package at 0.5 and 2 times, and at ss_hot and ss_cold with twice the package its loop gain stays under 0 dB, so it has no crossing. One case is open: with the pre-driver also raised to its mean current at OP1dB (about 9 mA), K is 0.743 near 2.9 GHz at ff_cold and 0.994 at tt with the package doubled, though at least 1.13 on the modelled package. A larger cascode gate resistor damps it at the cost of OP1dB, so it is on the pending list for the large-signal work.
 
-The class-J load on the extracted array at tt (`classj`) is still short of its second-harmonic reactance and stays on the pending list, and `p1db` prints V2/V1 at OP1dB of 0.23 at tt and 0.29 at ff_cold. Up to 6 dB past OP1dB at ff_cold (`p1db`), the array's nfet_01v8 devices peak at 1.63 V Vgs, the cascodes and C_H at 2.83 V and the series MIM at 2.78 V, within their ratings (1.95, 5.5 and 5.0 V).
+Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`), the step is 11.79 to 12.18 dB at tt, 11.77 to 12.12 dB at ss_hot, 11.91 to 12.18 dB at ss_cold and 11.75 to 12.27 dB at ff_cold, and the high range keeps at least 11.85 dB of gain (ss_hot). With RANGE toggled at full drive on the package (`make toggle_full`, `runs/toggle_full`, 400 ns for the bias to settle before the first edge), the die's supply reads 1.883 V at ff_cold and 1.705 V at ss_cold, and dips by 72 mV at ff_cold and by 40 and 21 mV at ss_cold at the edges. The dips are the RF ripple of the high range: averaged over one period the supply stays within 10 mV at every edge. Through the toggle VDDP moves by at most 11.6 mV, VBN by 4.5 mV, VBP by 0.5 mV and G2 by 7.1 mV. The closest device to its rating is the array's CS gate, at 1.68 V against 1.95 V at ff_cold. All of these are from the extracted array.
 
-The plots under `doc/` were made from this run (`tools/datasheet_plots.py`), but `doc/datasheet.md` was not, because `make datasheet` needs the function figures of the same run. It still describes the driver on 0.15 nH ground bonds, and will be made again from the next whole run.
+The first `.ci/run` of this state (commit 86cbc2f) took 2858 s on 8 cores, with `make toggle_full` on two of the cores for its first 40 minutes, and failed only because the planted toggle fault left `toggle_settle` without a value instead of failing it. The spec stage took 1803 s of that and the faults about 15 minutes, the toggle fault's four corners the longest of them. The second run, on the commit that gives the lower bound, ran beside `make records` and the 300-sample mismatch run, so its time is no measure of the run alone.
 
 The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault and the row `array_step` on the extraction at every corner, with the array's ground and RFOUT in the QFN.
 
-The long runs are kept under `runs/` with their logs. `make mismatch300` was last run two tunings before the package (sigma 0.057 dB at tt) and was not run again on these circuits. `make records`, `make toggle_full` and `make crossings` were also not run again on the package, so `runs/records`, `runs/toggle_full` and `runs/crossings` hold the results on 0.15 nH bonds.
+The long runs are kept under `runs/` with their logs. `runs/ground_sweep`, `runs/loadpull` and `runs/toggle_full` come from the final circuits. `make mismatch300`, `make records` and `make crossings` were first run on the design with 160 ohm on the cascode gate and 2.0 kohm in `jd_stab`; at the ss_hot_rc_low crossing its PAE was 14.8 %, the reason for going back to 58 ohm and 4.3 kohm. `make records` was made again on the final circuits beside the second `.ci/run` and gives the same model figures as that run (model OP1dB within 0.19 to 0.32 dB of the transistors at every corner, IMD3 -21.5 dBc at tt and -19.2 dBc at ss_cold). `make mismatch300` was also made again on the final circuits: sigma of the step at 2.0 GHz is 0.056 dB in 300 samples at tt. `make crossings` was not run again on the final circuits.
 
 ## Commands
 
@@ -61,9 +64,14 @@ make layout   # draws jd_array into build/layout/jd_array.gds from Magic's devic
 make test     # what CI runs: pytest, the pending list, the layout, then signoff run on
               # signoff/jewel_drive.toml and signoff/jd_array.toml
 make datasheet  # doc/datasheet.md and its plots from the last make test and make toggle_full
-make ground_sweep  # the package scaled 0.5 to 2 times, the via array, the pre-driver loop
-make loadpull   # the step into a VSWR 2:1 load at twelve phases, tt and ss_hot
+make ground_sweep  # at every corner: the package scaled 0.5 to 2 times, the via array, the on-die
+                   # route, the pre-driver at its mean current at OP1dB, both loops
+make loadpull   # the step into a VSWR 2:1 load at twelve phases, every corner
+make toggle_full  # RANGE toggled at full drive at ff_cold and ss_cold: supply, bias and stress
+make records    # the model's curves, IMD3 and cascade at every corner, beside the transistors
+make crossings  # sparam, p1db, both loops, startup and quiescent at three corner crossings
 make mismatch100  # the step under mismatch at ss_hot, 100 samples, and its 3-sigma edges
+make mismatch300  # the step under mismatch at tt, 300 samples
 ```
 
 `python3 layout/plot_layout.py` remakes `doc/jd_array.png` from the GDS.

@@ -209,3 +209,9 @@ With every inductance of the package at twice its value, K fell to 0.754 and mu 
 6. The 160 ohm resistor and `jd_stab` at 2.0 kohm together held K at 1.019 with the package doubled and both stages raised, but `p1db` at ss_hot gave 9.9 dBm of OP1dB and 17.3 % of PAE against 11.5 dBm and 21.2 % with 39 ohm and 4.3 kohm, and the PAE at the ss_hot_rc_low crossing fell to 14.8 %. The resistor lets the cascode's gate swing under drive. With `jd_stab` back at 4.3 kohm and 160 ohm, OP1dB was 10.2 dBm. With 100 ohm and 2.0 kohm, K was 0.991 at 2.2 GHz in the same case, and with 120 ohm 1.002.
 
 Fix: the cascode gate resistor at 58 ohm (two 5.73 x 0.77 um strips), four VSSO bonds on pads 31 to 37 of the edge beside the array behind 0.3 nH of route, and `jd_stab` at 4.3 kohm. `make ground_sweep` (`runs/ground_sweep`) gives K and mu above 1 from 0.1 to 15 GHz at every corner with the package from 0.5 to 2 times (K at least 1.039, ff_cold), with the array's raised bias as the `sparam` bench defines it, and the step within 11.86 to 12.32 dB. With the pre-driver also raised to its mean current at OP1dB (about 9 mA), K is 0.743 near 2.9 GHz at ff_cold and 0.994 at tt with the package doubled, and above 1 at every corner on the modelled package. That case stays open, with the large-signal work, on the pending list.
+
+## Toggle bench too slow and its planted fault not caught
+
+The first `toggle` deck held each range for 500 ns at the project's reltol of 1e-4 and took about 15 minutes a corner with four side by side, with about 13 ps steps under RF. At ngspice's default reltol the same run took 7 minutes, and at tt it read the step within 0.02 dB and the settling within 40 ns of the 1e-4 run, though the gain of each range read 0.3 dB high, so the bench sets its own reltol and prints the gains only as notes. The one-period amplitude track carries about 0.02 dB of noise at that reltol, which made a check that the last 100 ns of a range stay within 0.02 dB fail at ss_hot on a settled output. The check now compares two 50 ns windows. A range held for 500 ns cannot show a settling time near the 1 us limit, so each range is now held for 1.1 us.
+
+The planted fault (1.6 nF on VCAS_SW) left the ranges unsettled at the end of their 1.1 us, and the bench then stopped with an error. `signoff run` counts a row without a value as an error rather than a failure, so the fault was reported as not caught and the run failed. Fix: a range that has not settled by its end gives the time to that end (about 1.1 us) as a lower bound of its settling time, which fails `toggle_settle`, and no step is printed.
