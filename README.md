@@ -47,7 +47,7 @@ The driver is stable with the package's spread. With every inductance of `benche
 
 Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`), the step is 11.79 to 12.18 dB at tt, 11.77 to 12.12 dB at ss_hot, 11.91 to 12.18 dB at ss_cold and 11.75 to 12.27 dB at ff_cold, and the high range keeps at least 11.85 dB of gain (ss_hot). With RANGE toggled at full drive on the package (`make toggle_full`, `runs/toggle_full`, 400 ns for the bias to settle before the first edge), the die's supply reads 1.883 V at ff_cold and 1.705 V at ss_cold, and dips by 72 mV at ff_cold and by 40 and 21 mV at ss_cold at the edges. The dips are the RF ripple of the high range: averaged over one period the supply stays within 10 mV at every edge. Through the toggle VDDP moves by at most 11.6 mV, VBN by 4.5 mV, VBP by 0.5 mV and G2 by 7.1 mV. The closest device to its rating is the array's CS gate, at 1.68 V against 1.95 V at ff_cold. All of these are from the extracted array.
 
-The first `.ci/run` of this state (commit 86cbc2f) took 2858 s on 8 cores, with `make toggle_full` on two of the cores for its first 40 minutes, and failed only because the planted toggle fault left `toggle_settle` without a value instead of failing it. The spec stage took 1803 s of that and the faults about 15 minutes, the toggle fault's four corners the longest of them. The second run, on the commit that gives the lower bound, ran beside `make records` and the 300-sample mismatch run, so its time is no measure of the run alone.
+The first `.ci/run` of this state (commit 86cbc2f) took 2858 s on 8 cores, with `make toggle_full` on two of the cores for its first 40 minutes, and failed only because the planted toggle fault left `toggle_settle` without a value instead of failing it. The spec stage took 1803 s of that and the faults about 15 minutes, the toggle fault's four corners the longest of them. The second run, on commit 07aba97, which gives the lower bound, passed (SIGNOFF PASS on both configurations) in 3743 s, beside `make records` and the 300-sample mismatch run, so its time is no measure of the run alone. Its figures agree with the table above. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from that second run and the records under `runs/`.
 
 The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
 
