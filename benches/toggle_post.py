@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from jdmeas.spice import read_columns  # noqa: E402
+from jdmeas.sweep import mean_over  # noqa: E402
 from jdmeas.transient import amplitude_track, crossings, settle_time, tone_amplitude  # noqa: E402
 
 FREQ_HZ = 2.0e9
@@ -25,13 +26,6 @@ FLAT_DB = 0.02
 
 def db(ratio):
     return 20 * np.log10(max(ratio, 1e-12))
-
-
-def cycle_mean(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def main():
@@ -92,8 +86,8 @@ def main():
     # cascode gate bus and G2 at the end of each interval, averaged over the last window
     for index, name in enumerate(["high", "low", "high"]):
         stop = bounds[index + 1] - GUARD_S
-        print(f"note: {name} range at its end: VCAS_SW {cycle_mean(time, vcas_sw, stop - WINDOW_S, stop):.3f} V, "
-              f"G2 {cycle_mean(time, g2, stop - WINDOW_S, stop) * 1e3:.1f} mV")
+        print(f"note: {name} range at its end: VCAS_SW {mean_over(time, vcas_sw, stop - WINDOW_S, stop):.3f} V, "
+              f"G2 {mean_over(time, g2, stop - WINDOW_S, stop) * 1e3:.1f} mV")
 
 
 if __name__ == "__main__":
