@@ -372,8 +372,8 @@ extracted array.
        12.3 dB aim, and the page gave the packaged step at tt only.
      - Budget row 11.75 to 12.25 dB. The README gives the step on the
        package at every corner.
-     - ``signoff run``, every corner (README). ``make crossings`` was not
-       run again on the package.
+     - ``signoff run``, every corner (README), and ``make crossings`` on
+       the package (``runs/crossings``): step 11.95 to 12.14 dB.
    * - P2
      - minor
      - The paddle's via array sits in both the input loop and the load

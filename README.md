@@ -53,7 +53,7 @@ The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match,
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault and the row `array_step` on the extraction at every corner, with the array's ground and RFOUT in the QFN.
 
-The long runs are kept under `runs/` with their logs. `runs/ground_sweep`, `runs/loadpull` and `runs/toggle_full` come from the final circuits. `make mismatch300`, `make records` and `make crossings` were first run on the design with 160 ohm on the cascode gate and 2.0 kohm in `jd_stab`; at the ss_hot_rc_low crossing its PAE was 14.8 %, the reason for going back to 58 ohm and 4.3 kohm. `make records` was made again on the final circuits beside the second `.ci/run` and gives the same model figures as that run (model OP1dB within 0.19 to 0.32 dB of the transistors at every corner, IMD3 -21.5 dBc at tt and -19.2 dBc at ss_cold). `make mismatch300` was also made again on the final circuits: sigma of the step at 2.0 GHz is 0.056 dB in 300 samples at tt. `make crossings` was not run again on the final circuits.
+The long runs are kept under `runs/` with their logs. `runs/ground_sweep`, `runs/loadpull` and `runs/toggle_full` come from the final circuits. `make mismatch300`, `make records` and `make crossings` were first run on the design with 160 ohm on the cascode gate and 2.0 kohm in `jd_stab`; at the ss_hot_rc_low crossing its PAE was 14.8 %, the reason for going back to 58 ohm and 4.3 kohm. `make records` was made again on the final circuits beside the second `.ci/run` and gives the same model figures as that run (model OP1dB within 0.19 to 0.32 dB of the transistors at every corner, IMD3 -21.5 dBc at tt and -19.2 dBc at ss_cold). `make mismatch300` was also made again on the final circuits: sigma of the step at 2.0 GHz is 0.056 dB in 300 samples at tt. `make crossings` was made again on the final circuits (`runs/crossings`, schematic blocks with the extracted array in the QFN): every row is met at ff_hot, ss_hot_rc_low and ff_cold_rc_high. The least figures are OP1dB 10.80 dBm and PAE 17.7 % at ss_hot_rc_low, K(0.1 to 6 GHz) 1.51 and K(0.1 to 15 GHz) 1.19, mu 1.0015, the step 11.95 to 12.14 dB, pre-driver phase margin 82.6 deg and stab loop at most -21.8 dB. S11 is -8.52 dB at ff_cold_rc_high, so the stretch row is missed there too.
 
 ## Commands
 

@@ -1,4 +1,4 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak loop gain of the RC stability feedback around the array, 0.1 to 6 GHz, both ranges, idle and raised bias; under -6 dB no phase can reach -1 | at most -6 | -18.499 | dB | ff_hot | -39.286 | -18.499 | met on the schematic |
-| peak loop gain of the RC stability feedback around the array, 0.1 to 15 GHz, both ranges, idle and raised bias | at most -6 | -18.499 | dB | ff_hot | -39.286 | -18.499 | met on the schematic |
+| peak loop gain of the RC stability feedback around the array, 0.1 to 6 GHz, both ranges, idle and raised bias; under -6 dB no phase can reach -1 | at most -6 | -24.278 | dB | ff_hot | -44.917 | -24.278 | met on the schematic |
+| peak loop gain of the RC stability feedback around the array, 0.1 to 15 GHz, both ranges, idle and raised bias | at most -6 | -24.278 | dB | ff_hot | -44.323 | -24.278 | met on the schematic |

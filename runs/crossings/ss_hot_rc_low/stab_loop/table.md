@@ -1,4 +1,4 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak loop gain of the RC stability feedback around the array, 0.1 to 6 GHz, both ranges, idle and raised bias; under -6 dB no phase can reach -1 | at most -6 | -17.682 | dB | ss_hot_rc_low | -36.799 | -17.682 | met on the schematic |
-| peak loop gain of the RC stability feedback around the array, 0.1 to 15 GHz, both ranges, idle and raised bias | at most -6 | -17.682 | dB | ss_hot_rc_low | -36.799 | -17.682 | met on the schematic |
+| peak loop gain of the RC stability feedback around the array, 0.1 to 6 GHz, both ranges, idle and raised bias; under -6 dB no phase can reach -1 | at most -6 | -23.315 | dB | ss_hot_rc_low | -42.339 | -23.315 | met on the schematic |
+| peak loop gain of the RC stability feedback around the array, 0.1 to 15 GHz, both ranges, idle and raised bias | at most -6 | -23.315 | dB | ss_hot_rc_low | -42.339 | -23.315 | met on the schematic |
