@@ -41,6 +41,10 @@ STRIP = 0.26
 THIN_TO_THICK = 1.02
 # other metal 3 stays this far from a MIM's capm (capm.2b_a)
 MIM_KEEPOUT = 1.35
+# left edge of C_H from the column channel
+# A smaller C_H gives up room on its G2 tap side, so that the top plate's lead
+# onto DRN keeps its length (2.22 um is where a 6.91 um C_H meets the tap).
+CH_LEFT = 2.22
 # via rows on each source and drain strip, from its contacted end
 REACH_CAS = 1.5
 REACH_CS = 1.9
@@ -395,7 +399,7 @@ def draw_unit(library, cs, cas, ch):
 
     # C_H left of the CS, clear of the G2 tap and of the VCAS_SW line
     capm_bottom = f.vcas_y + LINE / 2 + MIM_KEEPOUT
-    ch_x = g_tap[0] - 0.45 - ch.box[2]
+    ch_x = min(CH_LEFT, g_tap[0] - 0.45 - (ch.box[2] - ch.box[0])) - ch.box[0]
     ch_y = capm_bottom - ch.capm[1]
     sheet.place(ch, ch_x, ch_y)
     ch_box = shift(ch.box, ch_x, ch_y)
@@ -410,7 +414,11 @@ def draw_unit(library, cs, cas, ch):
 
     # top edge: VSS line over the CS ring, G2 line above the C_H
     f.height = snap(max(capm[3] + MIM_KEEPOUT + 0.3, cs_guard[3] + RAIL + 0.2))
-    sheet.rect(1, cs_guard[0], cs_guard[1], cs_guard[2], f.height - RAIL + 0.2)
+    # The ring's metal is widened over the VSS strap, which ends 0.07 um past the
+    # ring. Otherwise the strap's end leaves a notch under the VSS line that
+    # breaks met1.3a once the line is within 0.28 um of the ring, as it is when
+    # the CS rather than C_H sets the cell height.
+    sheet.rect(1, cs_guard[0], cs_guard[1], max(cs_guard[2], vss_strap[1]), f.height - RAIL + 0.2)
     for index in range(0, len(cs.strips), 2):
         middle = cs_x + center(cs.strips[index])[0]
         top = cs_y + cs.strips[index][3]
