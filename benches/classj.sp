@@ -1,5 +1,5 @@
-jewel_drive class-J load: impedance at DRN at f0 and 2 f0, V2/V1 near compression
-.param pstart=-20 pstep=2 nstep=13 tstep=8n
+jewel_drive class-J load: impedance at DRN at f0 and 2 f0, array idle
+.param pstart=-20 pa=1 na=1 ta=12n pb=1 nb=0 tb=12n
 .include stepped_drive.inc
 
 * AC probe between the output stage's VSSO and DRN, idle
@@ -16,16 +16,14 @@ let z_re = real(z)
 let z_im = imag(z)
 echo "z1_re_ohm = $&z_re"
 echo "z1_im_ohm = $&z_im"
+wrdata classj_f0.txt z
 ac lin 1 4e9 4e9
 let z = v(xdut.xo.drn) - v(vsso)
 let z_re = real(z)
 let z_im = imag(z)
 echo "z2_re_ohm = $&z_re"
 echo "z2_im_ohm = $&z_im"
+wrdata classj_2f0.txt z
 
-* coarse drive sweep for the drain waveform near compression
-save v(src) v(rfout) v(xdut.xo.drn) v(vsso)
-tran 5p 104n 0 10p
-wrdata classj.txt v(src) v(rfout) v(xdut.xo.drn) v(vsso)
 .endc
 .end

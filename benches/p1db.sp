@@ -1,5 +1,5 @@
-jewel_drive compression: stepped 2.0 GHz drive, high range
-.param pstart=-20 pstep=1 nstep=30 tstep=12n
+jewel_drive compression: stepped 2.0 GHz drive, high range, and a held tone near IP1dB
+.param pstart=-20 pa=2 na=5 ta=12n pb=1 nb=15 tb=40n
 .include stepped_drive.inc
 
 .control
@@ -9,10 +9,56 @@ save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(x
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
-tran 5p 360n 0 10p
++ @r.xdut.xo.xout.xlt.rs[i]
+tran 5p 660n 0 10p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
++ @r.xdut.xo.xout.xlt.rs[i]
+
+* first step 1 dB under its small-signal gain, from the output swing in the
+* last 2 ns of each step
+let ns = 20
+let gain = vector(20)
+let drive = vector(20)
+let k = 0
+while k < ns
+  if k < 5
+    let tend = (k + 1) * 12n
+    let drive[k] = -20 + 2 * k
+  else
+    let tend = 60n + (k - 4) * 40n
+    let drive[k] = -10 + (k - 5)
+  end
+  let tbegin = tend - 2n
+  meas tran swing PP v(rfout) from=$&tbegin to=$&tend
+  let gain[k] = 20 * log10(swing / 2) - 10 * log10(8 * 50 * 1e-3) - drive[k]
+  let k = k + 1
+end
+let k = 1
+let held = drive[ns - 1]
+let found = 0
+while k < ns
+  if found = 0
+    if gain[k] < gain[0] - 1
+      let held = drive[k]
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+echo "held_dbm = $&held"
+
+* the held tone from the quiescent point, for more than five of G2's time
+* constants (1 kohm into about 17 pF)
+alterparam pstart = $&held
+alterparam na = 0
+alterparam nb = 1
+alterparam tb = 400n
+reset
+save v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
+tran 5p 150n 0 10p
+wrdata p1db_held.txt v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
 .endc
 .end

@@ -16,7 +16,11 @@ vrange rangesrc 0 {vdd}
 rrange rangesrc range 50
 rload rfout 0 50
 
-* stepped source: EMF for the available power pstart + k pstep, k = floor(t / tstep)
-* Each step is a whole number of periods, so the amplitude changes at a zero crossing.
-bsrc src 0 v = time < nstep*tstep ? a0*pow(10, floor(time/tstep)*pstep/20)*sin(2*pi*f0*time) : 0
+* stepped source in two parts: na steps of pa dB, each ta long, from pstart,
+* then nb steps of pb dB, each tb long. Every step is a whole number of
+* periods, so the amplitude changes at a zero crossing. The rectified drive
+* moves the bias at G1 and G2 with tens of ns, so the steps near compression
+* are held longer than the small-signal ones.
+.param tsplit={na*ta} tstop={na*ta + nb*tb}
+bsrc src 0 v = time < tstop ? a0*pow(10, (time < tsplit ? floor(time/ta)*pa : na*pa + floor((time - tsplit)/tb)*pb)/20)*sin(2*pi*f0*time) : 0
 rsrc src rfin 50

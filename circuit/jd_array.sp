@@ -3,10 +3,12 @@
 * for its outside decoupling.
 .subckt jd_array G2 DRN VBN RANGE VCAS_SW VDD VSS
 
-* gate bias, 3.2 kohm into about 2.4 pF of G2, about 8 ns
-* Drawn at 1.41 um, a width that the kit's generator draws; l gives
-* the same 3.23 kohm at tt as the first 1 x 9 um.
-xrb VBN G2 VSS sky130_fd_pr__res_high_po w=1.41 l=13.14
+* gate bias, 1 kohm
+* The rectified RF moves G2's mean at each change of drive, and G2 returns
+* through this resistor and the 14.5 pF DC block ahead of it. 3.2 kohm took
+* about 60 ns, so each 12 ns drive step read a gain 0.3 dB low near
+* compression. 1 kohm costs 0.2 dB of gain.
+xrb VBN G2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.07
 
 * VBN filter, 2 pF
 * It keeps the RF on G2 out of the replica diode, whose rectified current

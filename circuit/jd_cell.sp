@@ -19,7 +19,7 @@ xcs X G VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=10
 xcas D CG X VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
 + ad=50 as=55 pd=210 ps=231
 
-* 1/16 of C_H, about 80 fF, tops the devices up to the drain capacitance that
+* 1/16 of C_H, about 33 fF, tops the devices up to the drain capacitance that
 * sets Z(2 f0); bottom plate on the decoupled supply
-xch D VDD sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+xch D VDD sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 .ends jd_cell

@@ -2,16 +2,18 @@
 .subckt jd_outmatch DRN RFOUT VDD VSS
 
 * choke, resonates the drain capacitance and gives the inductive half of Ropt (1 + j)
-xlch VDD DRN ind_q10 l=1.30n
+xlch VDD DRN ind_q10 l=1.63n
 
 * series tank at 2 f0, isolates the load from the drain at the second harmonic
-xlt DRN mid ind_q10 l=1.0n
-xct DRN mid sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
+* 2.28 nH rather than 1 nH: the tank's parallel resistance at 2 f0 grows with
+* its inductance, and it sits beside the drain in Re Z(2 f0).
+xlt DRN mid ind_q10 l=2.28n
+xct DRN mid sky130_fd_pr__cap_mim_m3_1 w=19.14 l=19.14
 
-* series capacitor, also the DC block, 3.9 pF
-* With the RFOUT bond and lead (1.0 nH) in series it has the reactance of the
-* former 10 pF at 2.0 GHz. Three MIMs, since none may be drawn over 30 um.
-xcs1 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
-xcs2 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
-xcs3 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
+* series capacitor, also the DC block, about 2.4 pF
+* With the tank and the RFOUT bond and lead (1.0 nH) it sets the angle of
+* Z(f0) at 45 deg. Three MIMs, the size that the tank's MIM is near.
+xcs1 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=19.55 l=19.55
+xcs2 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=19.55 l=19.55
+xcs3 mid RFOUT sky130_fd_pr__cap_mim_m3_1 w=19.55 l=19.55
 .ends jd_outmatch

@@ -41,15 +41,15 @@ jd_predrv      G1 FB OUT VBP VDD VSS                nfet_01v8 384/0.15 under a g
                                                     load to VDDP, Rf 325 ohm with 3.6 pF
                                                     from the drain to FB, G1 biased from VBP through 2.5 kohm,
                                                     14.5 pF output DC block
-jd_array       G2 DRN VBN RANGE VCAS_SW VDD VSS     16 jd_cell, Rb 3.2 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
+jd_array       G2 DRN VBN RANGE VCAS_SW VDD VSS     16 jd_cell, Rb 1 kohm, 2 pF on VBN, gate-bus MIMs (0.8 pF on
                                                     VDD, 4.1 pF on VCAS_SW), jd_rsw
-jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d10v5 200/0.5, 65 fF of C_H to VDD;
+jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d10v5 200/0.5, 33 fF of C_H to VDD;
                                                     X is the cascode source
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    1.30 nH choke to VDD, a trap of 1.0 nH and 1.58 pF tuned to
-                                                    2 f0 in series with 3.9 pF to RFOUT
+jd_outmatch    DRN RFOUT VDD VSS                    1.63 nH choke to VDD, a trap of 2.28 nH and 0.76 pF tuned to
+                                                    2 f0 in series with 2.4 pF to RFOUT
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
                                                     ``jewel_drive.sp``, shared with the model's block benches)
 jd_vddp_filter VDD VDDP VSS VSSO                    12.6 ohm from VDD to VDDP, 20 pF from VDDP to VSSO
@@ -64,7 +64,16 @@ Output stage and class-J load
 -----------------------------
 
 Each cell idles at 0.25 mA (about 0.78 V on VBN) and is half-wave rectified
-at full drive. The cascode gates of cells 1 to 4 are on VDD, and those of
+at full drive. The high range's gain rises by about 2 dB before it
+compresses. Twice the idle current flattened it to 0.14 dB, but took PAE at
+OP1dB under 15 % at ss_hot, so the idle current stays.
+
+Under drive the rectified RF shifts the mean of G2 through the gates'
+charge, and G2 returns through Rb (1 kohm) against the 14.5 pF DC block in
+about 20 ns, while VBN and G1 follow within about 150 ns. The large-signal
+benches therefore hold each 1 dB drive step near compression for 40 ns, and
+``p1db`` checks the step 1 dB into compression against a tone held there for
+150 ns from the quiescent point (row ``settled_drive``, within 0.05 dB). The cascode gates of cells 1 to 4 are on VDD, and those of
 cells 5 to 16 on VCAS_SW. At the current peak the cascode leaves about 0.3 V
 for the CS device, so the CS device (60 um at L 0.3) is sized to carry the
 peak of about 5 mA a cell in triode, and the cascode (200 um at L 0.5) to
@@ -72,31 +81,37 @@ need only about 1.2 V of Vgs at that current. The stack's knee then stays
 near 0.5 V.
 
 The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
-2 f0, with Ropt near 18 ohm:
+2 f0, with Ropt (taken as Re Z(f0)) near 21 ohm:
 
 ================= ======================== =========================================
 harmonic          target                   as built (``classj``, tt, extracted array)
 ================= ======================== =========================================
-f0 = 2.0 GHz      Ropt (1 + j)             23.6 + j16.9 ohm
-2 f0 = 4.0 GHz    -j23.2 ohm, Re <= 2.0    1.42 - j16.8 ohm
+f0 = 2.0 GHz      Ropt (1 + j)             20.6 + j21.7 ohm (46.5 deg)
+2 f0 = 4.0 GHz    -j24.3 ohm, Re <= 2.1    2.63 - j26.1 ohm
 ================= ======================== =========================================
-
-The reactance at 2 f0 is short of its target because the drawn wiring adds
-drain capacitance, and the smaller C_H that restored it broke a met1 spacing
-rule in the drawing (``notes/failures.md``), so it is on the pending list. The
-choke is 1.30 nH rather than the 1.21 nH that centres Z(f0) at tt, because
-with low MIM capacitance the drain resonance moved up and took the PAE under
-15 % with slow transistors at 85 C.
 
 The choke resonates the drain capacitance (cells, C_H and wiring) and gives
 the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the
 series branch, so at 2 f0 the load is cut off and DRN sees the choke with the
 drain capacitance. At f0 the branch is 50 ohm with a small inductive part,
 and the drain's real part comes from 50 ohm in parallel with the losses of
-the choke and the cells. The real part at 2 f0 is set by the choke's and the
-trap's own losses (Q 10) and the cells, and stays above 0.1 Ropt (see
-``notes/failures.md``). The network loses about 2 dB, most of it in the choke,
-which carries the reactive current of the drain capacitance.
+the choke and the cells.
+
+Two of the second-harmonic conditions are out of reach with inductors of Q
+10, and ``notes/failures.md`` gives the scans behind this. The reactance at
+2 f0 is the small difference of the drain capacitance's and the choke's
+susceptance, so it moves by about 27 % between the ss corners (high MIM
+capacitance, -0.7 % to -6 % from -(3 pi / 8) Ropt) and ff_cold (+21 %). And
+its real part is set by the choke's and the trap's own losses and by the
+cells' conductance at 4 GHz, 0.11 to 0.16 Ropt. A 2.28 nH trap keeps that
+real part lowest, because its parallel resistance at 2 f0 grows with its
+inductance, at some loss at f0.
+
+The class-J loads cost efficiency in this network. Against the earlier
+network (38 deg, X(2 f0) = -0.71 Ropt, Ropt 23.8 ohm) the same scratch
+compression run at ss_hot gave 0.8 dB less OP1dB and about 4 % less PAE,
+because Ropt is lower and the network passes a smaller part of the drain's
+power. ``p1db`` prints that part at OP1dB (``network_eff_pct``).
 
 The drain power near the knee limit is (VDD - Vknee)^2 / (2 Ropt). With
 Ropt = 18 ohm the stage is limited by the current of the cells rather than by
@@ -180,8 +195,7 @@ gold at 2 GHz. The coupling of two bonds is the mutual inductance of two
 parallel wires at the pad distance over the self inductance of one (pads at
 100 um pitch). The RF bonds are absorbed into the matches: the RFIN bond
 replaces 1.0 nH of the input's series inductor, and the series MIM of the
-output network is 3.9 pF, which with the RFOUT bond has the reactance of the
-former 10 pF.
+output network (2.4 pF) is sized with the RFOUT bond in series.
 
 The load current returns from the board through the VSSO bonds, and their
 voltage degenerates the array in proportion to its transconductance, so the
@@ -252,7 +266,8 @@ behind its own output impedance. The array block is driven from that EMF
 through the same impedance, so its own large-signal input impedance is in its
 curve. Two details matter for OP1dB. The source's DC block is taken from the
 pre-driver's output impedance at 10 MHz (14.5 pF), because the G2 bias settles
-through Rb against it and is still moving during each 12 ns drive step. And
+through Rb against it and still moves during each 12 ns drive step of the
+block runs. And
 each block draws the other's idle current through the package.
 
 The model composes the blocks' tables (gain and phase against drive level, in

@@ -469,15 +469,25 @@ in the last column are from the project's benches on the extracted array.
      - major
      - The large-signal figures come from 12 ns drive steps, before G2 has
        settled.
-     - Taken with the class-J stage in the next piece of work.
-     - Open. The stress figures of ``toggle_full`` are now read after the
-       bias has settled (E6).
+     - G2's bias resistor at 1 kohm (G2 itself settles in about 20 ns), and
+       1 dB steps of 40 ns from -10 dBm in ``p1db``, with 2 dB steps of
+       12 ns below. ``p1db`` holds a tone 150 ns at the first step 1 dB into
+       compression and prints its gain against the step's. The model's block
+       runs still use 12 ns steps (pending).
+     - Row ``settled_drive`` (at most 0.05 dB) at every corner in ``signoff
+       run``: 0.006 to 0.024 dB in the first run of the final circuits.
    * - E4
      - major
      - The step falls to about 11.7 dB where the high range is 6 dB under
        its OP1dB.
-     - Taken with the class-J stage in the next piece of work.
-     - Open.
+     - An ``opstep`` bench drives both ranges, two drivers side by side,
+       with the same settled steps and prints the step at 6 dB under the
+       high range's OP1dB and each range's gain rise. A higher idle current
+       flattened the rise (0.14 dB) but took PAE at ss_hot under 15 %, so the
+       rise stays near 2 to 4 dB.
+     - Row ``step_op`` (11.4 to 12.6 dB) at every corner in ``signoff
+       run``: 11.71 dB at tt and 11.89 dB at ss_hot in the first run of the
+       final circuits.
    * - E5
      - major
      - ``function`` read each range about 80 ns after its RANGE edge, before

@@ -61,6 +61,12 @@ def settled_windows(t, emf, freq_hz, settle_periods, measure_periods=4):
             if (stop - start) * freq_hz >= settle_periods + measure_periods]
 
 
+def final_windows(t, emf, freq_hz, measure_periods, settle_periods=16):
+    """The last measure_periods of each drive step that lasts settle_periods more."""
+    return [(stop - measure_periods / freq_hz, stop) for start, stop in drive_steps(t, emf, freq_hz)
+            if (stop - start) * freq_hz >= settle_periods + measure_periods]
+
+
 def step_powers(t, emf, out, freq_hz, windows, r0=50.0):
     """Available input power and power delivered to r0 in each window, in dBm."""
     available = [abs(tone_phasor(t, emf, freq_hz, *window)) ** 2 / (8 * r0) for window in windows]

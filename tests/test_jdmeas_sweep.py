@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from jdmeas.spice import read_columns, read_sparams
-from jdmeas.sweep import drive_steps, mean_over, settled_windows, step_powers
+from jdmeas.sweep import drive_steps, final_windows, mean_over, settled_windows, step_powers
 
 F0 = 2.0e9
 
@@ -118,6 +118,17 @@ def test_step_powers_of_known_tones():
     # 0.2 V of EMF into 50 ohm is 0.1 mW available; 1 V across 50 ohm is 10 mW
     assert pin == pytest.approx([-10.0, 10 * np.log10(0.4)], abs=0.01)
     assert pout == pytest.approx([10.0, 10 * np.log10(40)], abs=0.01)
+
+
+def test_final_windows_end_each_step_whatever_its_length():
+    # steps of 24 and 48 periods, then none
+    t = uneven_grid(80 / F0, 80 * 64)
+    amplitude = np.where(t < 24 / F0, 0.2, np.where(t < 72 / F0, 0.4, 0.0))
+    emf = amplitude * np.sin(2 * np.pi * F0 * t)
+    windows = final_windows(t, emf, F0, 8)
+    assert np.ravel(windows) == pytest.approx([16 / F0, 24 / F0, 64 / F0, 72 / F0])
+    # the 24-period step is too short once 20 periods must settle
+    assert np.ravel(final_windows(t, emf, F0, 8, settle_periods=20)) == pytest.approx([64 / F0, 72 / F0])
 
 
 def test_a_step_too_short_to_measure_is_dropped():

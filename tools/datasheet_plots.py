@@ -17,10 +17,10 @@ from PIL import Image  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from benches.p1db_post import COLUMNS, F0, SETTLE_PERIODS  # noqa: E402
+from benches.p1db_post import COLUMNS, F0, step_windows  # noqa: E402
 from jdmeas import dbm_to_w, pae_pct  # noqa: E402
 from jdmeas.spice import read_columns, read_sparams  # noqa: E402
-from jdmeas.sweep import mean_over, settled_windows, step_powers  # noqa: E402
+from jdmeas.sweep import mean_over, step_powers  # noqa: E402
 
 DEFAULT_RUN = os.path.join("build", "signoff", "jewel_drive")
 DEFAULT_OUT = "doc"
@@ -95,19 +95,21 @@ def read_p1db(path, vdd):
     """Pin, Pout and PAE of each drive step of the p1db bench."""
     deck = os.path.join(os.path.dirname(path), "run.sp")
     params = deck_params(deck)
-    if not {"pstart", "pstep", "nstep"} <= params.keys():
-        raise InputError(f"{deck}: pstart, pstep and nstep are not all given as numbers")
+    if not {"pstart", "pa", "na", "pb", "nb"} <= params.keys():
+        raise InputError(f"{deck}: pstart, pa, na, pb and nb are not all given as numbers")
     if "vdd" in params and abs(params["vdd"] - vdd) > 1e-6:
         raise InputError(f"{deck}: runs at vdd = {params['vdd']:g} V, not the corner's {vdd:g} V")
     table = read_columns(existing(path), 1 + len(COLUMNS))
     t = table[:, 0]
     wave = {name: table[:, k + 1] for k, name in enumerate(COLUMNS)}
     try:
-        windows = settled_windows(t, wave["src"], F0, SETTLE_PERIODS)
+        windows = step_windows(t, wave["src"])
         pin_dbm, pout_dbm = step_powers(t, wave["src"], wave["rfout"], F0, windows)
 
         # A run cut short still has whole steps, so the count is checked against the deck.
-        expected = params["pstart"] + params["pstep"] * np.arange(int(params["nstep"]))
+        na, nb = int(params["na"]), int(params["nb"])
+        expected = params["pstart"] + np.concatenate((params["pa"] * np.arange(na),
+                                                      na * params["pa"] + params["pb"] * np.arange(nb)))
         if len(windows) != len(expected) or np.max(abs(pin_dbm - expected)) > 0.05:
             raise ValueError(f"{len(windows)} drive steps from {pin_dbm[0]:.2f} dBm, where {deck} "
                              f"steps {len(expected)} times from {expected[0]:.2f} dBm")

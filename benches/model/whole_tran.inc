@@ -1,5 +1,5 @@
 * the whole driver on transistors, stepped drive as in the p1db bench
-.param pstart=-20 pstep=1 nstep=30 tstep=12n
+.param pstart=-20 pa=1 na=30 ta=12n pb=1 nb=0 tb=12n
 .include ../stepped_drive.inc
 
 .control

@@ -150,7 +150,7 @@ Fix: the 1.30 nH choke. `make crossings` then met every row at all three crossin
 
 ## Smaller C_H against the drawing's met1 spacing
 
-To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. The choke later went to 1.30 nH for the PAE at the corner crossings (below), which leaves Z(2 f0) at 1.42 - j16.8 ohm. Next: move the C_H tap in the cell drawing so that a smaller MIM fits.
+To pull Z(2 f0) back to -j(3 pi / 8) Ropt after extraction, C_H was cut from 6.91 to 5.6 um and the choke raised to 1.35 nH (Z(2 f0) = 2.3 - j21.4 ohm at tt). Every C_H from 5.5 to 6.2 um then broke met1.3a once in each cell in the drawing, and the array's DRC failed. The drawn 6.91 um C_H and the 1.21 nH choke were restored, which leaves Z(2 f0) at 1.56 - j17.4 ohm. The choke later went to 1.30 nH for the PAE at the corner crossings (below), which leaves Z(2 f0) at 1.42 - j16.8 ohm. The cause was not the MIM: a metal-1 VSS strap beside the cascode ends 0.07 um past the CS ring, and the ring's fill and the VSS line count as wide metal, which needs 0.28 um. The 6.91 um C_H set the cell's height so that the gap was 0.295 um, and any smaller C_H let the CS set it at 0.2 um. Fix: the ring's fill now reaches the strap's edge, and C_H is placed by its left edge. Every C_H from 3.5 to 6.91 um is then DRC and LVS clean (`signoff run signoff/jd_array.toml --only drc,lvs,pex`).
 
 ## Model OP1dB above the transistors
 
@@ -215,3 +215,26 @@ Fix: the cascode gate resistor at 58 ohm (two 5.73 x 0.77 um strips), four VSSO 
 The first `toggle` deck held each range for 500 ns at the project's reltol of 1e-4 and took about 15 minutes a corner with four side by side, with about 13 ps steps under RF. At ngspice's default reltol the same run took 7 minutes, and at tt it read the step within 0.02 dB and the settling within 40 ns of the 1e-4 run, though the gain of each range read 0.3 dB high, so the bench sets its own reltol and prints the gains only as notes. The one-period amplitude track carries about 0.02 dB of noise at that reltol, which made a check that the last 100 ns of a range stay within 0.02 dB fail at ss_hot on a settled output. The check now compares two 50 ns windows. A range held for 500 ns cannot show a settling time near the 1 us limit, so each range is now held for 1.1 us.
 
 The planted fault (1.6 nF on VCAS_SW) left the ranges unsettled at the end of their 1.1 us, and the bench then stopped with an error. `signoff run` counts a row without a value as an error rather than a failure, so the fault was reported as not caught and the run failed. Fix: a range that has not settled by its end gives the time to that end (about 1.1 us) as a lower bound of its settling time, which fails `toggle_settle`, and no step is printed.
+
+## Large-signal gain read before the bias had settled
+
+With a 2.0 GHz tone held at -2 dBm from the quiescent point at tt, the output rose by 0.3 dB over about 250 ns and G2 from 0.651 to 0.694 V (scratch runs of the p1db deck on the extracted array). The rectified drive shifts the mean of G2 through the array's gate charge, and G2 returns through the 3.2 kohm bias resistor and the 14.5 pF DC block, about 60 ns. The 12 ns steps of `p1db` therefore read the gain near compression about 0.3 dB low. Attempts, each a held tone against the same drive inside the 12 ns staircase:
+
+1. The pre-driver's supply filter at a quarter of its 12.6 ohm. G2 fell and recovered as before, so the pre-driver's DC shift at its drain was not the cause.
+2. The bias resistor at 1 kohm (0.2 dB of gain). G2 itself then recovers in about 20 ns, but VBN and G1 still move for 100 to 150 ns, and at -4 dBm the step read 0.14 dB under the held tone.
+3. Five times the VBN filter and 1 kohm on G1 as well. The step still read 0.12 dB low, so neither was kept.
+
+Fix: the bias resistor at 1 kohm, and `p1db` holds each 1 dB step from -10 dBm for 40 ns (2 dB steps of 12 ns below that). The bench then holds a tone at the first step 1 dB into compression for 150 ns from the quiescent point and prints the difference (row `settled_drive`, at most 0.05 dB). The first run at tt, with the array's bias doubled (below), read 0.045 dB.
+
+## Array bias doubled for a flat gain
+
+The high range's gain rises by about 2.4 dB from -20 dBm of input before it compresses, because the array idles deep in class AB (0.25 mA a cell). With the replica current doubled (0.5 mA a cell), the rise fell to 0.14 dB and the gain step at 6 dB under OP1dB read 11.84 dB at tt (`opstep`), S21 rose by 4.8 dB, and the quiescent power stayed near 25 mW. But the 1 dB point then came before the expansion could carry it, and at ss_hot OP1dB fell to 9.55 dBm and PAE to 14.98 %, under the specification's 15 % (scratch `p1db`, 12 ns steps, class-J network below). 1.5 times the current gave 16.2 %, and the original current 16.6 %. The original current was kept, so the gain's rise stays near 2 dB against the aim of 1 dB.
+
+## Class-J loads against efficiency
+
+The earlier network gave Z(f0) = 23.8 + j18.4 ohm (38 deg) and X(2 f0) = -0.71 Ropt at tt, and V2/V1 of 0.195 at OP1dB at ss_hot. With the smaller C_H now drawable, the network was solved again for 45 deg and -(3 pi / 8) Ropt by AC scans at DRN at the four corners (random searches of 300, 150 and 80 networks over C_H, the choke, the 2 f0 tank and the series MIM): C_H 3.9 um, choke 1.63 nH, tank 2.28 nH with a 19.14 um MIM, series MIMs 19.55 um. That gives 46.5 deg and X(2 f0) = -1.27 Ropt at tt, and V2/V1 of 0.32 at ss_hot, but OP1dB 10.58 dBm and PAE 16.6 % at ss_hot against 11.40 dBm and 20.8 % for the earlier network in the same scratch bench. Ropt falls from 23.8 to 20.6 ohm, and the network passes about 64 % against 67 % of the drain's power at small signal. A tank of 1.03 to 1.06 nH lost less at f0 (PAE 17.2 to 17.5 %) but gave V2/V1 of 0.26 to 0.28 at ss_hot, under the 0.30 that the class-J rows ask for.
+
+Two class-J rows cannot be met with inductors of Q 10:
+
+1. Re Z(2 f0) at most 0.1 Ropt. Across every network of the scans it is 0.11 to 0.19 Ropt where X(2 f0) is near -1.178 Ropt, as the choke (0.043 Ropt), the tank and the cells' own conductance at 4 GHz each take a share (see the entry on the second-harmonic load).
+2. X(2 f0) within 10 % of -1.178 Ropt at every corner. In every network scanned it moves by 25 to 28 % between ss (high MIM capacitance) and ff (low), because it is the small difference of the drain capacitance's and the choke's susceptance at 2 f0. Centred, it would still miss by about 13 % at both ends.
