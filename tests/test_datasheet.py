@@ -424,7 +424,10 @@ def test_missing_toggle_record_fails(datasheet, tmp_path):
 BENCH_FIGURES = {
     "sparam": ["gain_db", "gain_lo_db", "gain_lo_min_db", "gain_lo_max_db", "step_db", "s11_db", "s22_hi_db",
                "s22_lo_db", "k_min", "mu_min", "k15_min", "mu15_min"],
-    "p1db": ["op1db_dbm", "psat_dbm", "pae_pct", "pae_peak_pct"],
+    "p1db": ["op1db_dbm", "psat_dbm", "pae_pct", "pae_peak_pct", "network_eff_pct", "v2v1_op1db",
+             "settle_error_db"],
+    "opstep": ["step_op_db", "gain_rise_hi_db", "gain_rise_lo_db"],
+    "classj": ["ropt_ohm", "z1_angle_deg", "x2_ropt", "r2_ropt"],
     "quiescent": ["pq_mw"],
     "function": ["gain_hi_db"],
     "toggle": ["step_db", "settle_ns"],
@@ -507,7 +510,7 @@ def test_whole_datasheet(datasheet, whole):
     assert "into a PA input of VSWR 2:1 at 12 phases" in text
     assert "`make mismatch100`, the step under mismatch at ss_hot, has no record yet." in text
     assert "`make mismatch300` gave no record" in text
-    assert "RFIN lead and bond (1.0 nH)" in text and "3.9 pF series MIM" in text
+    assert "RFIN lead and bond (1.0 nH)" in text and "2.4 pF series MIM" in text
     assert "| array cell, CS Vgs | 1.95 | 1.00 | 1.50 (ff_cold) | 0.45 |" in text
     assert "| ss_cold | low to high | 1.5 | 1.5 |" in text
     for stale in ("0.15 nH", "limits of the assembly", "1.2 nH,", "VDD bond |", "{", "}"):
