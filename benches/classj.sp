@@ -9,18 +9,18 @@ iprobe vsso xdut.xo.drn dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 
-* load at f0 and 2 f0, with the array idle and RFIN terminated
-ac lin 1 2e9 2e9
+* load at f0 and 2 f0 across the band, with the array idle and RFIN terminated
+ac lin 3 1.9e9 2.1e9
 let z = v(xdut.xo.drn) - v(vsso)
-let z_re = real(z)
-let z_im = imag(z)
+let z_re = real(z[1])
+let z_im = imag(z[1])
 echo "z1_re_ohm = $&z_re"
 echo "z1_im_ohm = $&z_im"
 wrdata classj_f0.txt z
-ac lin 1 4e9 4e9
+ac lin 3 3.8e9 4.2e9
 let z = v(xdut.xo.drn) - v(vsso)
-let z_re = real(z)
-let z_im = imag(z)
+let z_re = real(z[1])
+let z_im = imag(z[1])
 echo "z2_re_ohm = $&z_re"
 echo "z2_im_ohm = $&z_im"
 wrdata classj_2f0.txt z

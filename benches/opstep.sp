@@ -6,6 +6,11 @@ jewel_drive gain step at the power the radio runs at: both ranges on the same st
 .param a0={sqrt(8*50*1e-3*pow(10,pstart/10))}
 .param tsplit={na*ta} tstop={na*ta + nb*tb}
 
+* Two drivers make the run twice as slow, so it takes ngspice's default
+* reltol, as the toggle bench does. Both ranges see the same truncation
+* error, and the step is their difference.
+.options reltol=1e-3
+
 * one supply, and a package and driver for each range
 vsup sup 0 {vdd}
 xpkg_hi rfin_hi rfout_hi range_hi sup rfin_d_hi rfout_d_hi range_d_hi vdd_hi vss_hi vsso_hi jd_package

@@ -9,13 +9,13 @@ save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(x
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
-+ @r.xdut.xo.xout.xlt.rs[i]
++ @r.xdut.xo.xout.xlt.rs[i] v(xdut.xo.xout.snub) @r.xdut.xo.xout.xsnr1.rbody[i] @r.xdut.xo.xout.xsnr2.rbody[i]
 tran 5p 660n 0 10p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
-+ @r.xdut.xo.xout.xlt.rs[i]
++ @r.xdut.xo.xout.xlt.rs[i] v(xdut.xo.xout.snub) @r.xdut.xo.xout.xsnr1.rbody[i] @r.xdut.xo.xout.xsnr2.rbody[i]
 
 * first step 1 dB under its small-signal gain, from the output swing in the
 * last 2 ns of each step
@@ -50,15 +50,16 @@ while k < ns
 end
 echo "held_dbm = $&held"
 
-* the held tone from the quiescent point, for more than five of G2's time
-* constants (1 kohm into about 17 pF)
+* the held tone from the quiescent point, 300 ns: G2 returns through 1 kohm
+* and the replica's 1/gm against about 17 pF (about 35 ns), and G1's bias
+* pole is slower still (about 55 ns)
 alterparam pstart = $&held
 alterparam na = 0
 alterparam nb = 1
 alterparam tb = 400n
 reset
 save v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
-tran 5p 150n 0 10p
+tran 5p 300n 0 10p
 wrdata p1db_held.txt v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
 .endc
 .end

@@ -16,7 +16,7 @@ F0 = 2.0e9
 MEASURE_PERIODS = 8
 COLUMNS = ["src", "rfout", "isup", "vdd", "vss", "vsso", "drn", "g2", "g1", "vddp", "x1", "x16",
            "vcas_sw", "pd_d", "pd_d1", "pd_gcas", "out_mid", "i_choke", "i_tank", "stab_mid", "rfout_d",
-           "i_harmonic_tank"]
+           "i_harmonic_tank", "snub", "i_snub1", "i_snub2"]
 HELD_COLUMNS = ["src", "rfout", "isup", "g2", "g1"]
 Q_AT_F0 = 10.0
 
@@ -75,15 +75,17 @@ def network_losses(*decks):
 def network_efficiency(t, wave, window, ohm):
     """Power into the 50 ohm load over the power that the array delivers at DRN, in %.
 
-    The network's losses are the AC power in its inductors' series resistance
-    and in the RFOUT bond, so that their sum with the load is the RF power at DRN.
+    The network's losses are the AC power in its inductors' series resistance,
+    in the RFOUT damping branch and in the RFOUT bond, so that their sum with
+    the load is the RF power at DRN.
     """
     load = mean_over(t, wave["rfout"] ** 2, *window) / 50.0
     choke_dc = mean_over(t, wave["i_choke"], *window)
     choke = ohm["choke"] * (mean_over(t, wave["i_choke"] ** 2, *window) - choke_dc ** 2)
     tank = ohm["harmonic_tank"] * mean_over(t, wave["i_harmonic_tank"] ** 2, *window)
     bond = ohm["bond"] * load / 50.0
-    return 100.0 * load / (load + choke + tank + bond)
+    damping = mean_over(t, (wave["rfout_d"] - wave["snub"]) * (wave["i_snub1"] + wave["i_snub2"]), *window)
+    return 100.0 * load / (load + choke + tank + bond + damping)
 
 
 def main():
@@ -158,8 +160,8 @@ def held(folder, t, wave, drive_windows, pin_dbm, pout_dbm):
     th = table[:, 0]
     hold = {name: table[:, k + 1] for k, name in enumerate(HELD_COLUMNS)}
     windows = step_windows(th, hold["src"])
-    if len(windows) != 1 or windows[0][1] - th[0] < 149e-9:
-        raise ValueError(f"the held tone should be one step of at least 150 ns, not {len(windows)} steps")
+    if len(windows) != 1 or windows[0][1] - th[0] < 299e-9:
+        raise ValueError(f"the held tone should be one step of at least 300 ns, not {len(windows)} steps")
     pin, pout = (x[0] for x in step_powers(th, hold["src"], hold["rfout"], F0, windows))
     match = np.flatnonzero(abs(pin_dbm - pin) < 0.1)
     if match.size != 1:
@@ -170,6 +172,11 @@ def held(folder, t, wave, drive_windows, pin_dbm, pout_dbm):
     print(f"stepped_gain_db = {stepped:.4f}")
     print(f"settle_error_db = {stepped - (pout - pin):.4f}")
     print(f"settle_error_abs_db = {abs(stepped - (pout - pin)):.4f}")
+
+    # drift of the held tone over its last 50 ns, from the slower G1 and VBN
+    earlier = (windows[0][1] - 50e-9 - MEASURE_PERIODS / F0, windows[0][1] - 50e-9)
+    pout_earlier = step_powers(th, hold["src"], hold["rfout"], F0, [earlier])[1][0]
+    print(f"held_drift_db = {pout - pout_earlier:.4f}")
     g2_step = mean_over(t, wave["g2"], *drive_windows[match[0]])
     print(f"note: G2 is {g2_step:.4f} V at the end of the drive step and "
           f"{mean_over(th, hold['g2'], *windows[0]):.4f} V at the end of the held tone")

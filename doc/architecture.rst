@@ -48,8 +48,9 @@ jd_cell        G CG D X VDD VSS                     nfet_01v8 60/0.3 under g5v0d
 jd_rsw         RANGE VCAS_SW VDD VSS                two inverters from VDD, the output one of g5v0d10v5 devices
 jd_bias        VBN VBP VDD VSS                      beta-multiplier core on res_high_po, start-up, replicas
 jd_stab        DRN G2 VSS                           4.3 kohm in series with 0.2 pF
-jd_outmatch    DRN RFOUT VDD VSS                    1.63 nH choke to VDD, a trap of 2.28 nH and 0.76 pF tuned to
-                                                    2 f0 in series with 2.4 pF to RFOUT
+jd_outmatch    DRN RFOUT VDD VSS                    1.63 nH choke to VDD, a trap of 2.28 nH and 0.76 pF resonant
+                                                    near 3.8 GHz in series with 2.7 pF to RFOUT,
+                                                    50 ohm and 0.2 pF from RFOUT to VSS
 jd_decouple    VDD VCAS_SW VSSO                     100 pF from VDD and 16 pF from VCAS_SW to VSSO (in
                                                     ``jewel_drive.sp``, shared with the model's block benches)
 jd_vddp_filter VDD VDDP VSS VSSO                    12.6 ohm from VDD to VDDP, 20 pF from VDDP to VSSO
@@ -69,11 +70,13 @@ compresses. Twice the idle current flattened it to 0.14 dB, but took PAE at
 OP1dB under 15 % at ss_hot, so the idle current stays.
 
 Under drive the rectified RF shifts the mean of G2 through the gates'
-charge, and G2 returns through Rb (1 kohm) against the 14.5 pF DC block in
-about 20 ns, while VBN and G1 follow within about 150 ns. The large-signal
+charge, and G2 returns through Rb (1 kohm) and the replica's 1/gm against
+the 14.5 pF DC block with about 35 ns, while G1's bias pole takes about
+55 ns. The large-signal
 benches therefore hold each 1 dB drive step near compression for 40 ns, and
 ``p1db`` checks the step 1 dB into compression against a tone held there for
-150 ns from the quiescent point (row ``settled_drive``, within 0.05 dB). The cascode gates of cells 1 to 4 are on VDD, and those of
+300 ns from the quiescent point (row ``settled_drive``, within 0.05 dB), and
+prints how far the held tone still moved over its last 50 ns. The cascode gates of cells 1 to 4 are on VDD, and those of
 cells 5 to 16 on VCAS_SW. At the current peak the cascode leaves about 0.3 V
 for the CS device, so the CS device (60 um at L 0.3) is sized to carry the
 peak of about 5 mA a cell in triode, and the cascode (200 um at L 0.5) to
@@ -81,18 +84,20 @@ need only about 1.2 V of Vgs at that current. The stack's knee then stays
 near 0.5 V.
 
 The load at DRN is Ropt (1 + j) at f0 and close to -j (3 pi / 8) Ropt at
-2 f0, with Ropt (taken as Re Z(f0)) near 21 ohm:
+2 f0, with Ropt (taken as Re Z(f0)) near 21 ohm, one value for every budget on
+this page:
 
 ================= ======================== =========================================
 harmonic          target                   as built (``classj``, tt, extracted array)
 ================= ======================== =========================================
-f0 = 2.0 GHz      Ropt (1 + j)             20.6 + j21.7 ohm (46.5 deg)
-2 f0 = 4.0 GHz    -j24.3 ohm, Re <= 2.1    2.63 - j26.1 ohm
+f0 = 2.0 GHz      Ropt (1 + j)             21.3 + j21.9 ohm (45.7 deg)
+2 f0 = 4.0 GHz    -j25.1 ohm, Re <= 2.1    2.62 - j26.2 ohm
 ================= ======================== =========================================
 
 The choke resonates the drain capacitance (cells, C_H and wiring) and gives
-the inductive half of the f0 load. The trap is a parallel LC at 2 f0 in the
-series branch, so at 2 f0 the load is cut off and DRN sees the choke with the
+the inductive half of the f0 load. The trap is a parallel LC near 2 f0 in the
+series branch (3.8 GHz, a little low, as the network was solved with it),
+so at 2 f0 the load is cut off and DRN sees the choke with the
 drain capacitance. At f0 the branch is 50 ohm with a small inductive part,
 and the drain's real part comes from 50 ohm in parallel with the losses of
 the choke and the cells.
@@ -101,9 +106,11 @@ Two of the second-harmonic conditions are out of reach with inductors of Q
 10, and ``notes/failures.md`` gives the scans behind this. The reactance at
 2 f0 is the small difference of the drain capacitance's and the choke's
 susceptance, so it moves by about 27 % between the ss corners (high MIM
-capacitance, -0.7 % to -6 % from -(3 pi / 8) Ropt) and ff_cold (+21 %). And
-its real part is set by the choke's and the trap's own losses and by the
-cells' conductance at 4 GHz, 0.11 to 0.16 Ropt. A 2.28 nH trap keeps that
+capacitance, -7.5 % and -9.9 % from -(3 pi / 8) Ropt) and ff_cold (+19 %),
+and it moves faster still across the band (-1.6 Ropt at 1.9 GHz and -0.96
+Ropt at 2.1 GHz at tt, ``classj`` prints both). And its real part is set by
+the choke's and the trap's own losses and by the cells' conductance at
+4 GHz, 0.10 to 0.16 Ropt. A 2.28 nH trap keeps that
 real part lowest, because its parallel resistance at 2 f0 grows with its
 inductance, at some loss at f0.
 
@@ -112,6 +119,12 @@ network (38 deg, X(2 f0) = -0.71 Ropt, Ropt 23.8 ohm) the same scratch
 compression run at ss_hot gave 0.8 dB less OP1dB and about 4 % less PAE,
 because Ropt is lower and the network passes a smaller part of the drain's
 power. ``p1db`` prints that part at OP1dB (``network_eff_pct``).
+
+A 50 ohm and 0.2 pF branch from RFOUT to VSS damps the output above the
+band. With the package at twice its inductance the output port was nearly
+lossless near 7 GHz and K fell to 0.95 at ss_cold with the raised bias. The
+trap keeps the branch off DRN at 2 f0, and it takes about 1.5 % of the power
+at f0.
 
 The drain power near the knee limit is (VDD - Vknee)^2 / (2 Ropt). With
 Ropt = 18 ohm the stage is limited by the current of the cells rather than by

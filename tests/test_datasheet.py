@@ -510,7 +510,7 @@ def test_whole_datasheet(datasheet, whole):
     assert "into a PA input of VSWR 2:1 at 12 phases" in text
     assert "`make mismatch100`, the step under mismatch at ss_hot, has no record yet." in text
     assert "`make mismatch300` gave no record" in text
-    assert "RFIN lead and bond (1.0 nH)" in text and "2.4 pF series MIM" in text
+    assert "RFIN lead and bond (1.0 nH)" in text and "2.7 pF series MIM" in text
     assert "| array cell, CS Vgs | 1.95 | 1.00 | 1.50 (ff_cold) | 0.45 |" in text
     assert "| ss_cold | low to high | 1.5 | 1.5 |" in text
     for stale in ("0.15 nH", "limits of the assembly", "1.2 nH,", "VDD bond |", "{", "}"):

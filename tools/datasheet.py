@@ -949,7 +949,7 @@ The table below gives the on-die supply (VDD to VSSO) at each RANGE edge of that
 
 ![jd_array as drawn](jd_array.png)
 
-The drawn array (jd_array) is {area:.0f} um2 (signoff run signoff/jd_array.toml, {array_verdict}). The inductors are lumped with a Q of 10 and sit outside the drawn core: 0.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.63 nH as the drain choke and 2.28 nH in the 2 f0 trap. The RFIN lead and bond ({rfin_nh} nH) are in series with the input's 0.2 nH series inductor, and the RFOUT lead and bond ({rfout_nh} nH) with the output network's 2.4 pF series MIM.
+The drawn array (jd_array) is {area:.0f} um2 (signoff run signoff/jd_array.toml, {array_verdict}). The inductors are lumped with a Q of 10 and sit outside the drawn core: 0.2 nH, 7.85 nH and 3.27 nH in the input match, 4.0 nH as the pre-driver's load, 1.63 nH as the drain choke and 2.28 nH in the 2 f0 trap. The RFIN lead and bond ({rfin_nh} nH) are in series with the input's 0.2 nH series inductor, and the RFOUT lead and bond ({rfout_nh} nH) with the output network's 2.7 pF series MIM.
 
 ## Open items
 
