@@ -1,5 +1,5 @@
 jewel_drive class-J load: impedance at DRN at f0 and 2 f0, array idle
-.param pstart=-20 pa=1 na=1 ta=12n pb=1 nb=0 tb=12n
+.param pstart=-20 pa=1 na=1 ta=12n pb=1 nb=0 tb=12n pc=1 nc=0 tc=12n
 .include stepped_drive.inc
 
 * AC probe between the output stage's VSSO and DRN, idle

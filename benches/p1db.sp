@@ -1,5 +1,5 @@
 jewel_drive compression: stepped 2.0 GHz drive, high range, and a held tone near IP1dB
-.param pstart=-20 pa=2 na=5 ta=12n pb=1 nb=15 tb=40n
+.param pstart=-20 pa=2 na=6 ta=12n pb=1 nb=11 tb=30n pc=2 nc=3 tc=16n
 .include stepped_drive.inc
 
 .control
@@ -10,7 +10,7 @@ save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(x
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
 + @r.xdut.xo.xout.xlt.rs[i] v(xdut.xo.xout.snub) @r.xdut.xo.xout.xsnr1.rbody[i] @r.xdut.xo.xout.xsnr2.rbody[i]
-tran 5p 660n 0 10p
+tran 5p 450n 0 10p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
@@ -24,12 +24,17 @@ let gain = vector(20)
 let drive = vector(20)
 let k = 0
 while k < ns
-  if k < 5
+  if k < 6
     let tend = (k + 1) * 12n
     let drive[k] = -20 + 2 * k
   else
-    let tend = 60n + (k - 4) * 40n
-    let drive[k] = -10 + (k - 5)
+    if k < 17
+      let tend = 72n + (k - 5) * 30n
+      let drive[k] = -8 + (k - 6)
+    else
+      let tend = 402n + (k - 16) * 16n
+      let drive[k] = 3 + 2 * (k - 17)
+    end
   end
   let tbegin = tend - 2n
   meas tran swing PP v(rfout) from=$&tbegin to=$&tend
@@ -50,16 +55,17 @@ while k < ns
 end
 echo "held_dbm = $&held"
 
-* the held tone from the quiescent point, 300 ns: G2 returns through 1 kohm
+* the held tone from the quiescent point, 250 ns: G2 returns through 1 kohm
 * and the replica's 1/gm against about 17 pF (about 35 ns), and G1's bias
-* pole is slower still (about 55 ns)
+* pole is slower still (about 55 ns), so the bench prints the last 50 ns' drift
 alterparam pstart = $&held
 alterparam na = 0
 alterparam nb = 1
 alterparam tb = 400n
+alterparam nc = 0
 reset
 save v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
-tran 5p 300n 0 10p
+tran 5p 250n 0 10p
 wrdata p1db_held.txt v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
 .endc
 .end

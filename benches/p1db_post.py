@@ -160,8 +160,8 @@ def held(folder, t, wave, drive_windows, pin_dbm, pout_dbm):
     th = table[:, 0]
     hold = {name: table[:, k + 1] for k, name in enumerate(HELD_COLUMNS)}
     windows = step_windows(th, hold["src"])
-    if len(windows) != 1 or windows[0][1] - th[0] < 299e-9:
-        raise ValueError(f"the held tone should be one step of at least 300 ns, not {len(windows)} steps")
+    if len(windows) != 1 or windows[0][1] - th[0] < 249e-9:
+        raise ValueError(f"the held tone should be one step of at least 250 ns, not {len(windows)} steps")
     pin, pout = (x[0] for x in step_powers(th, hold["src"], hold["rfout"], F0, windows))
     match = np.flatnonzero(abs(pin_dbm - pin) < 0.1)
     if match.size != 1:

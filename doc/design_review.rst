@@ -470,8 +470,9 @@ in the last column are from the project's benches on the extracted array.
      - The large-signal figures come from 12 ns drive steps, before G2 has
        settled.
      - G2's bias resistor at 1 kohm (G2 itself settles in about 20 ns), and
-       1 dB steps of 40 ns from -10 dBm in ``p1db``, with 2 dB steps of
-       12 ns below. ``p1db`` holds a tone 150 ns at the first step 1 dB into
+       1 dB steps of 30 ns from -8 to +2 dBm in ``p1db``, with 2 dB steps
+       of 12 ns below and of 16 ns above. ``p1db`` holds a tone 250 ns at
+       the first step 1 dB into
        compression and prints its gain against the step's. The model's block
        runs still use 12 ns steps (pending).
      - Row ``settled_drive`` (at most 0.05 dB) at every corner in ``signoff
@@ -572,3 +573,74 @@ in the last column are from the project's benches on the extracted array.
        the loop gain peaks, and gives the driver's S21 slope.
      - ``predrv_loop``: |T| peaks near 1.6 GHz. ``sparam`` at ss_hot: S21
        14.1 dB at 1.9 GHz and 15.0 dB at 2.1 GHz.
+
+Review of the class-J network
+-----------------------------
+
+F1 to F5 come from a reading of the architecture after the class-J network,
+the 1 kohm G2 bias resistor and the settled drive steps
+(``doc/architecture.rst``) against the specification, by a reader given only
+those two documents, who worked each case by hand and with small ngspice
+decks of its own on the kit. The reader did not simulate the whole driver.
+The RFOUT damping branch came after this reading, from ``make
+ground_sweep`` on the same network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and its result
+   * - F1
+     - critical
+     - The page's own figures do not close the PAE budget: sixteen cells at
+       5 mA peak give at most 40 mA of fundamental current, about 10.2 dBm
+       at RFOUT into 20.6 ohm through the network, and PAE near 16.5 % at
+       1.71 V. The stage is limited by current, so PAE falls as 1 / VDD, and
+       slow transistors at 85 C with 1.89 V is worse than ss_hot. Ropt was
+       quoted as both 21 and 18 ohm.
+     - One Ropt (Re Z(f0), near 21 ohm) for every budget on the page. A
+       ``p1db`` run at ss, 85 C and 1.89 V.
+     - ``signoff run``: PAE at OP1dB at ss_hot FILL_PAE. ``make crossings``
+       with ss_hot_hv (ss, 85 C, 1.89 V): FILL_HV.
+   * - F2
+     - major
+     - The class-J loads are judged at 2.0 GHz only. X(2 f0) is the small
+       difference of two susceptances and moves 2.4 times as fast as
+       frequency: about 1.4 times -(3 pi / 8) Ropt at 1.9 GHz and 0.83 times
+       at 2.1 GHz by the reader's network model.
+     - ``classj`` prints the angle, X(2 f0) / Ropt and Re Z(2 f0) / Ropt at
+       1.9 and 2.1 GHz as well. The miss is on the pending list with the
+       corner spread.
+     - ``classj`` at tt: X(2 f0) / Ropt FILL_BAND. On the pending list
+       (``z2_real_part``, ``jewel_drive:spec:classj_x2``).
+   * - F3
+     - minor
+     - The 2 f0 trap (2.28 nH, 0.76 pF) resonates near 3.8 GHz, not at 2 f0
+       as the page said.
+     - The page and the netlist's comment give 3.8 GHz, the value that the
+       network was solved with.
+     - ``classj``: Z(2 f0) as built, above.
+   * - F4
+     - minor
+     - G2 returns through Rb and the replica's 1/gm (about 1 kohm), so its
+       time constant is about 35 ns, not 20 ns. G1's bias pole (about
+       55 ns) leaves about 6 % of its shift at 150 ns, so a 150 ns reference
+       tone is not settled. The model's block runs still use 12 ns steps.
+     - The reference tone is held 250 ns, and ``p1db`` prints how far it
+       still moves over its last 50 ns. The model's steps stay on the
+       pending list (``model_tables_settled``).
+     - ``signoff run``: ``settled_drive`` FILL_SETTLE, drift of the held
+       tone FILL_DRIFT.
+   * - F5
+     - minor
+     - Cells 1 to 4 have their cascode gates on VDD and cells 5 to 16 on
+       VCAS_SW, which rises above VDD under drive, so the two groups carry
+       different currents at drive and the step at drive can move by up to
+       0.6 dB by the reader's one-cell run.
+     - The step at drive is a row (``step_op``, from ``opstep``), and
+       ``toggle_full`` prints VCAS_SW under full drive.
+     - ``signoff run``: ``step_op`` FILL_STEP.

@@ -1,7 +1,7 @@
 # corner crossings, outside CI, recorded under runs/crossings/
 
 CROSSINGS := runs/crossings.toml
-CROSSING_CORNERS := ff_hot ss_hot_rc_low ff_cold_rc_high
+CROSSING_CORNERS := ff_hot ss_hot_rc_low ss_hot_hv ff_cold_rc_high
 CROSSING_BENCHES := sparam p1db predrv_loop stab_loop startup quiescent
 
 .PHONY: crossings

@@ -95,8 +95,8 @@ def read_p1db(path, vdd):
     """Pin, Pout and PAE of each drive step of the p1db bench."""
     deck = os.path.join(os.path.dirname(path), "run.sp")
     params = deck_params(deck)
-    if not {"pstart", "pa", "na", "pb", "nb"} <= params.keys():
-        raise InputError(f"{deck}: pstart, pa, na, pb and nb are not all given as numbers")
+    if not {"pstart", "pa", "na", "pb", "nb", "pc", "nc"} <= params.keys():
+        raise InputError(f"{deck}: pstart, pa, na, pb, nb, pc and nc are not all given as numbers")
     if "vdd" in params and abs(params["vdd"] - vdd) > 1e-6:
         raise InputError(f"{deck}: runs at vdd = {params['vdd']:g} V, not the corner's {vdd:g} V")
     table = read_columns(existing(path), 1 + len(COLUMNS))
@@ -107,9 +107,11 @@ def read_p1db(path, vdd):
         pin_dbm, pout_dbm = step_powers(t, wave["src"], wave["rfout"], F0, windows)
 
         # A run cut short still has whole steps, so the count is checked against the deck.
-        na, nb = int(params["na"]), int(params["nb"])
-        expected = params["pstart"] + np.concatenate((params["pa"] * np.arange(na),
-                                                      na * params["pa"] + params["pb"] * np.arange(nb)))
+        na, nb, nc = int(params["na"]), int(params["nb"]), int(params["nc"])
+        second = na * params["pa"]
+        third = second + nb * params["pb"]
+        expected = params["pstart"] + np.concatenate((params["pa"] * np.arange(na), second + params["pb"] * np.arange(nb),
+                                                      third + params["pc"] * np.arange(nc)))
         if len(windows) != len(expected) or np.max(abs(pin_dbm - expected)) > 0.05:
             raise ValueError(f"{len(windows)} drive steps from {pin_dbm[0]:.2f} dBm, where {deck} "
                              f"steps {len(expected)} times from {expected[0]:.2f} dBm")

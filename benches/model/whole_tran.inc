@@ -1,5 +1,5 @@
-* the whole driver on transistors, stepped drive as in the p1db bench
-.param pstart=-20 pa=1 na=30 ta=12n pb=1 nb=0 tb=12n
+* the whole driver on transistors, in 12 ns steps of 1 dB as the block runs
+.param pstart=-20 pa=1 na=30 ta=12n pb=1 nb=0 tb=12n pc=1 nc=0 tc=12n
 .include ../stepped_drive.inc
 
 .control

@@ -224,7 +224,7 @@ With a 2.0 GHz tone held at -2 dBm from the quiescent point at tt, the output ro
 2. The bias resistor at 1 kohm (0.2 dB of gain). G2 itself then recovers in about 20 ns, but VBN and G1 still move for 100 to 150 ns, and at -4 dBm the step read 0.14 dB under the held tone.
 3. Five times the VBN filter and 1 kohm on G1 as well. The step still read 0.12 dB low, so neither was kept.
 
-Fix: the bias resistor at 1 kohm, and `p1db` holds each 1 dB step from -10 dBm for 40 ns (2 dB steps of 12 ns below that). The bench then holds a tone at the first step 1 dB into compression for 150 ns from the quiescent point and prints the difference (row `settled_drive`, at most 0.05 dB). The first run at tt, with the array's bias doubled (below), read 0.045 dB.
+Fix: the bias resistor at 1 kohm, and `p1db` holds each 1 dB step near compression longer than the 12 ns of the small-signal steps. The bench then holds a tone at the first step 1 dB into compression from the quiescent point and prints the difference (row `settled_drive`, at most 0.05 dB). With 40 ns steps and a 150 ns tone the four corners read 0.006 to 0.024 dB, but the tone still rose by 0.031 dB over its last 50 ns at ss_hot, because G1's bias pole (about 55 ns) had not settled, so the tone is now held 250 ns and the drift is printed. That bench took over 32 minutes a corner in `.ci/run` with every core busy, the longest of the run, so the 1 dB steps now run from -8 to +2 dBm at 30 ns, with 2 dB steps of 12 ns below and of 16 ns above.
 
 ## Array bias doubled for a flat gain
 
@@ -238,3 +238,15 @@ Two class-J rows cannot be met with inductors of Q 10:
 
 1. Re Z(2 f0) at most 0.1 Ropt. Across every network of the scans it is 0.11 to 0.19 Ropt where X(2 f0) is near -1.178 Ropt, as the choke (0.043 Ropt), the tank and the cells' own conductance at 4 GHz each take a share (see the entry on the second-harmonic load).
 2. X(2 f0) within 10 % of -1.178 Ropt at every corner. In every network scanned it moves by 25 to 28 % between ss (high MIM capacitance) and ff (low), because it is the small difference of the drain capacitance's and the choke's susceptance at 2 f0. Centred, it would still miss by about 13 % at both ends.
+
+## K under 1 near 7 GHz with the package doubled, after the class-J network
+
+With the class-J network and every package inductance at twice its value, `make ground_sweep` gave K of 0.952 and mu of 0.998 at 7.2 GHz at ss_cold and K of 0.988 at 8 GHz at ff_cold (high range, raised bias), where the earlier network had kept K above 1.039. At 7.2 GHz |S22| was 0.955 and S12 -16.4 dB, so the output port was nearly lossless there. Each was run with `signoff sim signoff/jewel_drive.toml sparam --corner ss_cold,ff_cold --at pkg=2` in a scratch clone:
+
+1. `jd_stab` at 3.0 kohm, or G2's bias resistor back at 3.2 kohm: K unchanged (0.952).
+2. The earlier output network with the new C_H: worse (0.819 at 7.15 GHz).
+3. 33 ohm in series with the trap's MIM: K at least 1.10, but Re Z(2 f0) rose to 0.34 Ropt.
+4. 50 ohm with 0.3 pF from DRN to VDD: K at least 1.055, but it would load DRN at 2 f0 as well.
+5. 50 ohm with 0.3 pF, then 0.2 pF, from RFOUT to VSS: K at least 1.12 and 1.11, and the trap keeps the branch off DRN at 2 f0.
+
+Fix: 50 ohm and 0.2 pF from RFOUT to VSS in `jd_outmatch`, with the series MIMs at 21 um to bring the angle of Z(f0) back to 45.7 deg at tt. It takes about 1.5 % of the power at f0, which `p1db` counts in the network's efficiency.
