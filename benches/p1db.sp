@@ -1,5 +1,5 @@
 jewel_drive compression: stepped 2.0 GHz drive, high range, and a held tone near IP1dB
-.param pstart=-20 pa=2 na=6 ta=12n pb=1 nb=11 tb=30n pc=2 nc=3 tc=16n
+.param pstart=-20 pa=2 na=7 ta=12n pb=1 nb=9 tb=40n pc=2 nc=3 tc=16n
 .include stepped_drive.inc
 
 .control
@@ -10,7 +10,7 @@ save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(x
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
 + @r.xdut.xo.xout.xlt.rs[i] v(xdut.xo.xout.snub) @r.xdut.xo.xout.xsnr1.rbody[i] @r.xdut.xo.xout.xsnr2.rbody[i]
-tran 5p 450n 0 10p
+tran 5p 492n 0 10p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
@@ -19,21 +19,21 @@ wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(x
 
 * first step 1 dB under its small-signal gain, from the output swing in the
 * last 2 ns of each step
-let ns = 20
-let gain = vector(20)
-let drive = vector(20)
+let ns = 19
+let gain = vector(19)
+let drive = vector(19)
 let k = 0
 while k < ns
-  if k < 6
+  if k < 7
     let tend = (k + 1) * 12n
     let drive[k] = -20 + 2 * k
   else
-    if k < 17
-      let tend = 72n + (k - 5) * 30n
-      let drive[k] = -8 + (k - 6)
+    if k < 16
+      let tend = 84n + (k - 6) * 40n
+      let drive[k] = -6 + (k - 7)
     else
-      let tend = 402n + (k - 16) * 16n
-      let drive[k] = 3 + 2 * (k - 17)
+      let tend = 444n + (k - 15) * 16n
+      let drive[k] = 3 + 2 * (k - 16)
     end
   end
   let tbegin = tend - 2n

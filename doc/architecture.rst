@@ -73,7 +73,7 @@ Under drive the rectified RF shifts the mean of G2 through the gates'
 charge, and G2 returns through Rb (1 kohm) and the replica's 1/gm against
 the 14.5 pF DC block with about 35 ns, while G1's bias pole takes about
 55 ns. The large-signal
-benches therefore hold each 1 dB drive step near compression for 30 ns, and
+benches therefore hold each 1 dB drive step near compression for 40 ns, and
 ``p1db`` checks the step 1 dB into compression against a tone held there for
 250 ns from the quiescent point (row ``settled_drive``, within 0.05 dB), and
 prints how far the held tone still moved over its last 50 ns. The cascode gates of cells 1 to 4 are on VDD, and those of

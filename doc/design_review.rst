@@ -470,7 +470,7 @@ in the last column are from the project's benches on the extracted array.
      - The large-signal figures come from 12 ns drive steps, before G2 has
        settled.
      - G2's bias resistor at 1 kohm (G2 itself settles in about 20 ns), and
-       1 dB steps of 30 ns from -8 to +2 dBm in ``p1db``, with 2 dB steps
+       1 dB steps of 40 ns from -6 to +2 dBm in ``p1db``, with 2 dB steps
        of 12 ns below and of 16 ns above. ``p1db`` holds a tone 250 ns at
        the first step 1 dB into
        compression and prints its gain against the step's. The model's block

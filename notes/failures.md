@@ -224,7 +224,7 @@ With a 2.0 GHz tone held at -2 dBm from the quiescent point at tt, the output ro
 2. The bias resistor at 1 kohm (0.2 dB of gain). G2 itself then recovers in about 20 ns, but VBN and G1 still move for 100 to 150 ns, and at -4 dBm the step read 0.14 dB under the held tone.
 3. Five times the VBN filter and 1 kohm on G1 as well. The step still read 0.12 dB low, so neither was kept.
 
-Fix: the bias resistor at 1 kohm, and `p1db` holds each 1 dB step near compression longer than the 12 ns of the small-signal steps. The bench then holds a tone at the first step 1 dB into compression from the quiescent point and prints the difference (row `settled_drive`, at most 0.05 dB). With 40 ns steps and a 150 ns tone the four corners read 0.006 to 0.024 dB, but the tone still rose by 0.031 dB over its last 50 ns at ss_hot, because G1's bias pole (about 55 ns) had not settled, so the tone is now held 250 ns and the drift is printed. That bench took over 32 minutes a corner in `.ci/run` with every core busy, the longest of the run, so the 1 dB steps now run from -8 to +2 dBm at 30 ns, with 2 dB steps of 12 ns below and of 16 ns above.
+Fix: the bias resistor at 1 kohm, and `p1db` holds each 1 dB step near compression longer than the 12 ns of the small-signal steps. The bench then holds a tone at the first step 1 dB into compression from the quiescent point and prints the difference (row `settled_drive`, at most 0.05 dB). With 40 ns steps and a 150 ns tone the four corners read 0.006 to 0.024 dB, but the tone still rose by 0.031 dB over its last 50 ns at ss_hot, because G1's bias pole (about 55 ns) had not settled, so the tone is now held 250 ns and the drift is printed. That bench took over 32 minutes a corner in `.ci/run` with every core busy, the longest of the run, so the 40 ns steps now run only from -6 to +2 dBm, with 2 dB steps of 12 ns below and of 16 ns above. Steps of 30 ns were not kept, since at 40 ns ss_hot already read 0.042 dB against the 250 to 300 ns tone.
 
 ## Array bias doubled for a flat gain
 
