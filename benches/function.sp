@@ -5,11 +5,11 @@ jewel_drive function from power-up, 2.0 GHz at -20 dBm, RANGE high, low, high
 * timing
 * The bias settles in about 600 ns after the ramp without RF, which costs
 * little simulation time. RF starts at 500 ns, and the rectified RF then
-* moves G1 and G2 for about 150 ns. The gain is read in the last 20 ns
+* moves G1 and G2 for up to about 250 ns at the slow corners. The gain is read in the last 20 ns
 * before each range edge and before the end. The low range is read 100 ns
 * after its edge, before it has settled, so the settled step and the settling
 * time come from the toggle bench.
-.param tramp=100n trf=500n tfall=850n trise=950n
+.param tramp=100n trf=500n tfall=1000n trise=1100n
 
 * supply, RF ports and returns through the package
 vsup sup 0 pwl(0 0 {tramp} {vdd})
@@ -34,7 +34,7 @@ save v(rfout) v(range)
 
 * The step is left to the truncation-error control, which takes 1 ns steps
 * while the bias settles and about 12 ps under RF.
-tran 1n 1.05u 0 1n
+tran 1n 1.2u 0 1n
 wrdata function.txt v(rfout) v(range)
 .endc
 .end

@@ -604,7 +604,7 @@ ground_sweep`` on the same network.
        quoted as both 21 and 18 ohm.
      - One Ropt (Re Z(f0), near 21 ohm) for every budget on the page. A
        ``p1db`` run at ss, 85 C and 1.89 V.
-     - ``signoff run``: PAE at OP1dB at ss_hot FILL_PAE. ``make crossings``
+     - ``signoff run``: PAE at OP1dB at ss_hot 17.2 % at ss_hot (OP1dB 10.77 dBm). ``make crossings``
        with ss_hot_hv (ss, 85 C, 1.89 V): FILL_HV.
    * - F2
      - major
@@ -615,7 +615,7 @@ ground_sweep`` on the same network.
      - ``classj`` prints the angle, X(2 f0) / Ropt and Re Z(2 f0) / Ropt at
        1.9 and 2.1 GHz as well. The miss is on the pending list with the
        corner spread.
-     - ``classj`` at tt: X(2 f0) / Ropt FILL_BAND. On the pending list
+     - ``classj`` at tt: X(2 f0) / Ropt -1.65 at 1.9 GHz, -1.23 at 2.0 GHz and -0.93 at 2.1 GHz. On the pending list
        (``z2_real_part``, ``jewel_drive:spec:classj_x2``).
    * - F3
      - minor
@@ -633,8 +633,8 @@ ground_sweep`` on the same network.
      - The reference tone is held 250 ns, and ``p1db`` prints how far it
        still moves over its last 50 ns. The model's steps stay on the
        pending list (``model_tables_settled``).
-     - ``signoff run``: ``settled_drive`` FILL_SETTLE, drift of the held
-       tone FILL_DRIFT.
+     - ``signoff run``: ``settled_drive`` 0.014 to 0.043 dB (0.043 dB at ss_hot), drift of the held
+       tone at most 0.012 dB over its last 50 ns.
    * - F5
      - minor
      - Cells 1 to 4 have their cascode gates on VDD and cells 5 to 16 on
@@ -643,4 +643,4 @@ ground_sweep`` on the same network.
        0.6 dB by the reader's one-cell run.
      - The step at drive is a row (``step_op``, from ``opstep``), and
        ``toggle_full`` prints VCAS_SW under full drive.
-     - ``signoff run``: ``step_op`` FILL_STEP.
+     - ``signoff run``: ``step_op`` 11.60 to 11.87 dB.

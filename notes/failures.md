@@ -250,3 +250,7 @@ With the class-J network and every package inductance at twice its value, `make 
 5. 50 ohm with 0.3 pF, then 0.2 pF, from RFOUT to VSS: K at least 1.12 and 1.11, and the trap keeps the branch off DRN at 2 f0.
 
 Fix: 50 ohm and 0.2 pF from RFOUT to VSS in `jd_outmatch`, with the series MIMs at 21 um to bring the angle of Z(f0) back to 45.7 deg at tt. It takes about 1.5 % of the power at f0, which `p1db` counts in the network's efficiency.
+
+## Function bench cut too short
+
+To save time in `.ci/run`, `function` was shortened to read the high range at 830 ns instead of 1030 ns. At ss_hot and ss_cold the output was still moving by more than 0.05 dB at 730 ns, because G1's bias pole (about 55 ns) settles after G2's now, and the bench's own check stopped with an error. Fix: the first range edge at 1000 ns, the run 50 ns shorter than before.
