@@ -549,8 +549,10 @@ in the last column are from the project's benches on the extracted array.
        (``runs/ground_sweep/predrv_raised_sim.log``): K at least 1.008 near
        11 GHz. With the array raised too, K is 0.743 near 2.9 GHz at ff_cold
        and 0.994 at tt with twice the package, and at least 1.13 on the
-       modelled package at every corner. On the pending list. No transient
-       at full drive was searched for spurious tones.
+       modelled package at every corner. On the final circuits, with the
+       RFOUT damping, K is at least 1.014 (ff_cold, twice the package,
+       2.25 GHz). No transient at full drive was searched for spurious
+       tones.
    * - Q4
      - minor
      - The twelve off cells load G2 with about 0.7 mS more conductance in
@@ -605,7 +607,8 @@ ground_sweep`` on the same network.
      - One Ropt (Re Z(f0), near 21 ohm) for every budget on the page. A
        ``p1db`` run at ss, 85 C and 1.89 V.
      - ``signoff run``: PAE at OP1dB at ss_hot 17.2 % at ss_hot (OP1dB 10.77 dBm). ``make crossings``
-       with ss_hot_hv (ss, 85 C, 1.89 V): FILL_HV.
+       with ss_hot_hv (ss, 85 C, 1.89 V) added, not yet run on the final
+       circuits.
    * - F2
      - major
      - The class-J loads are judged at 2.0 GHz only. X(2 f0) is the small

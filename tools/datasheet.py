@@ -937,7 +937,7 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 ## Peak stress
 
-Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, {test_run}) and with RANGE toggled at full drive in the package (`make toggle_full`). The toggle is run at ff_cold and ss_cold with 6 dBm available at 2.0 GHz (6 dB past the input 1 dB point at ff_cold), and its column gives the larger of the two corners and names it. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
+Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, {test_run}) and with RANGE toggled at full drive in the package (`make toggle_full`). The toggle is run at ff_cold and ss_cold with 6 dBm available at 2.0 GHz (6 dB past the input 1 dB point at ff_cold), and its column gives the larger of the two corners and names it. The `make toggle_full` record under `runs/` predates the class-J output network and the 1 kohm G2 bias resistor, and was not made again. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
 
 {stress}
 
