@@ -55,7 +55,7 @@ The driver is stable with the package's spread. With every inductance of `benche
 
 Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`, final circuits), the step is 11.91 to 12.22 dB at tt, 11.90 to 12.15 dB at ss_hot, 12.02 to 12.20 dB at ss_cold and 11.87 to 12.32 dB at ff_cold. The high range's gain into that load falls to 10.75 dB at ss_hot and 10.82 dB at ss_cold (1.9 GHz, load phase 120 deg), under the 12 dB that the specification asks into 50 ohm; it was 11.85 dB with the earlier output network. The record of `make toggle_full` (`runs/toggle_full`) is from the circuits before the class-J network and the 1 kohm G2 bias resistor, because its 35-minute run was stopped to leave the cores to the final `.ci/run`. On those circuits: with RANGE toggled at full drive on the package (`make toggle_full`, `runs/toggle_full`, 400 ns for the bias to settle before the first edge), the die's supply reads 1.883 V at ff_cold and 1.705 V at ss_cold, and dips by 72 mV at ff_cold and by 40 and 21 mV at ss_cold at the edges. The dips are the RF ripple of the high range: averaged over one period the supply stays within 10 mV at every edge. Through the toggle VDDP moves by at most 11.6 mV, VBN by 4.5 mV, VBP by 0.5 mV and G2 by 7.1 mV. The closest device to its rating is the array's CS gate, at 1.68 V against 1.95 V at ff_cold. All of these are from the extracted array.
 
-The final `.ci/run` (commit de5f6b2, a fresh clone with an empty HOME, 8 cores, with nothing else running) took TOTAL, over the 45-minute target. Its spec stage took 2464 s, and its longest benches were `p1db` at the cold corners (about 30 minutes each with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4) and `opstep` (two drivers side by side), which start last. The planted faults took FAULTS, most of it the toggle fault's four corners, two at a time. The verdict is VERDICT. The run before it, on commit 3342ae4, stopped with an error in `function` at ss_hot and ss_cold, whose first window had been moved too early (`notes/failures.md`); its other figures are those of the table above. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from the final run and the records under `runs/`.
+The final `.ci/run` (commit de5f6b2, a fresh clone with an empty HOME, 8 cores, with nothing else running) took 3386 s (56 minutes), over the 45-minute target. Its spec stage took 2464 s, and its longest benches were `p1db` at the cold corners (about 30 minutes each with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4) and `opstep` (two drivers side by side), which start last. The planted faults took 894 s, most of it the toggle fault's four corners, two at a time. It ended with SIGNOFF OPEN on `signoff/jewel_drive.toml`, whose only misses are the two class-J rows on the pending list, and SIGNOFF PASS on `signoff/jd_array.toml`, so the driver is not signed off. The run before it, on commit 3342ae4, stopped with an error in `function` at ss_hot and ss_cold, whose first window had been moved too early (`notes/failures.md`); its other figures are those of the table above. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from the final run and the records under `runs/`.
 
 The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
 
