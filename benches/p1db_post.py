@@ -128,8 +128,8 @@ def main():
     print(f"vdrn_mean_v = {mean_over(t, wave['drn'], *window):.4f}")
     out = [abs(tone_phasor(t, wave["rfout"], k * F0, *window)) for k in (1, 2, 3)]
     print(f"spur_dbc = {20 * np.log10(max(out[1:]) / out[0]):.4f}")
-    ratio = [abs(tone_phasor(t, wave["drn"] - wave["vsso"], 2 * F0, *w)) /
-             abs(tone_phasor(t, wave["drn"] - wave["vsso"], F0, *w)) for w in windows]
+    drain = wave["drn"] - wave["vsso"]
+    ratio = [abs(tone_phasor(t, drain, 2 * F0, *w)) / abs(tone_phasor(t, drain, F0, *w)) for w in windows]
     print(f"v2v1_op1db = {np.interp(ip1, pin_dbm, ratio):.4f}")
 
     # supply split at OP1dB: the choke feeds the array, the tuned load the pre-driver
@@ -149,7 +149,6 @@ def main():
         print(f"peak_{name}_v = {peak:.4f}")
         if peak > rating:
             print(f"note: {name} peaks at {peak:.3f} V, over its {rating} V rating")
-
 
     held(folder, t, wave, windows, pin_dbm, pout_dbm)
 

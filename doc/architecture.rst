@@ -116,7 +116,7 @@ inductance, at some loss at f0.
 
 The class-J loads cost efficiency in this network. Against the earlier
 network (38 deg, X(2 f0) = -0.71 Ropt, Ropt 23.8 ohm) the same scratch
-compression run at ss_hot gave 0.8 dB less OP1dB and about 4 % less PAE,
+compression run at ss_hot (the ``p1db`` deck on the extracted array) gave 0.8 dB less OP1dB and about 4 % less PAE,
 because Ropt is lower and the network passes a smaller part of the drain's
 power. ``p1db`` prints that part at OP1dB (``network_eff_pct``).
 
