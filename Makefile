@@ -112,7 +112,7 @@ records: deps layout
 	cp build/runs/records/spec/table.md runs/records/table.md
 
 # datasheet and its plots from the last signoff run of both configurations
-# and the records under runs/ (make test, then make toggle_full)
+# and the records under runs/ (make test first)
 datasheet: deps
 	$(PYTHON) tools/datasheet_plots.py build/signoff/jewel_drive doc
 	$(PYTHON) tools/datasheet.py build/signoff/jewel_drive build/signoff/jd_array doc/datasheet.md

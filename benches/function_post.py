@@ -68,8 +68,11 @@ def main():
             f"the output was still settling at {steady_from * 1e9:.0f} ns, too close to the "
             f"first window at {windows[0][0] * 1e9:.0f} ns"
         )
-    print(f"note: after power-up the output stays within {STARTUP_BAND_DB} dB of its "
-          f"high-range value from {steady_from * 1e9:.0f} ns")
+    # times from the start of the supply ramp: the first reading, and from when
+    # the output stays within STARTUP_BAND_DB of it
+    print(f"read_start_ns = {windows[0][0] * 1e9:.1f}")
+    print(f"read_stop_ns = {windows[0][1] * 1e9:.1f}")
+    print(f"settled_ns = {steady_from * 1e9:.1f}")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,11 @@ STRESS = [
     ("rsw_n_vds", 10.5, "vcas_sw", "vsso"),
     ("rsw_n_vdg", 5.5, "vcas_sw", "vsso"),
     ("rsw_p_vsd", 10.5, "vdd", "vcas_sw"),
+    # cell 16 switches with RANGE; in the high range it carries the same drive
+    ("cell_cs_vds_sw", 1.95, "x16", "vsso"),
+    ("cell_cs_vgd_sw", 1.95, "g2", "x16"),
+    ("cell_cas_vds_sw", 10.5, "drn", "x16"),
+    ("cell_cas_vgs_sw", 5.5, "vcas_sw", "x16"),
 ]
 
 
@@ -141,9 +146,9 @@ def main():
     print(f"i_predrv_ma = {1e3 * split['predrv']:.4f}")
     print(f"i_rest_ma = {1e3 * (total - split['array'] - split['predrv']):.4f}")
 
-    # peak stress up to 6 dB past the compression point
-    last = max(window[1] for window, pin in zip(windows, pin_dbm) if pin <= ip1 + 6.0 + 1e-9)
-    span = t <= last
+    # peak stress over every drive step, up to the top one
+    print(f"stress_pin_top_dbm = {np.max(pin_dbm):.4f}")
+    span = t <= windows[-1][1]
     for name, rating, plus, minus in STRESS:
         peak = float(np.max(abs(wave[plus][span] - wave[minus][span])))
         print(f"peak_{name}_v = {peak:.4f}")

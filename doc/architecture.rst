@@ -343,7 +343,8 @@ pre-driver loop phase margin, every crossing  at least 60 deg          at least 
 jd_stab loop gain, 0.1 to 15 GHz              at most -18 dB           at most -6 dB
 K and mu, 0.1 to 6 GHz                        at least 1.2             above 1
 K and mu, 0.1 to 15 GHz, package 0.5 to 2x    above 1                  above 1
-peak stress, ff_cold, 6 dB past OP1dB         nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V
+peak stress, every corner, stepped drive     nfet_01v8 1.95 V, g5v0d10v5 Vdg 5.5 V, MIM 5.0 V
+to +7 dBm available
 ============================================= ======================== ===============================
 
 ``README.md`` carries the worst case of every row over the corners, with the

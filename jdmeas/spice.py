@@ -1,7 +1,21 @@
-"""Readers for the tables that the benches write with ngspice's wrdata."""
+"""Readers for the tables that the benches write with ngspice's wrdata, and for a deck's .param values."""
+
+import re
 
 import numpy as np
 import skrf
+
+# SPICE scale suffixes; "meg" is tried before "m"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PARAM = re.compile(r"(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?=\s|$)", re.I)
+
+
+def deck_params(path):
+    """Numbers given on the .param lines of a deck, with their scale suffixes; expressions are left out."""
+    with open(path) as handle:
+        lines = [line for line in handle if line.lower().startswith(".param")]
+    return {name.lower(): float(value) * SCALE[suffix.lower()] if suffix else float(value)
+            for line in lines for name, value, suffix in PARAM.findall(line)}
 
 
 def read_columns(path, columns):

@@ -338,85 +338,70 @@ def test_mismatch_edges_without_log_fails(datasheet, tmp_path):
         datasheet.mismatch_edges(str(path))
 
 
-# toggle_full record
+# peak stress and power-up, from the signoff run
 
-def test_read_toggle(datasheet, tmp_path):
-    ff_cold = toggle_figures(datasheet) | {"vdd_dip_fall_mv": 70.972, "vdd_recovery_rise_ns": 31.25}
-    ss_cold = toggle_figures(datasheet, 2.5)
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", ff_cold), toggle_line("ss_cold", ss_cold)])
-    record = datasheet.read_toggle(str(path))
-    assert set(record) == {"ff_cold", "ss_cold"}
-    assert record["ff_cold"]["vdd_dip_fall_mv"] == 70.972
-    assert record["ff_cold"]["vdd_recovery_rise_ns"] == 31.25
-    assert record["ss_cold"] == ss_cold
+def set_figure(folder, bench, corner, name, value):
+    """Put one figure of a written signoff run at another value."""
+    log = folder / "spec" / bench / corner / "post.log"
+    lines = [line for line in log.read_text().splitlines() if not line.startswith(f"{name} = ")]
+    log.write_text("\n".join(lines + [f"{name} = {value}"]) + "\n")
 
 
-def test_stress_table_takes_the_worse_corner(datasheet, tmp_path):
-    write_signoff_run(datasheet, tmp_path / "run")
-    ff_cold = toggle_figures(datasheet) | {"peak_vdg_switched_v": 2.9579, "vdd_dip_rise_mv": 71.13,
-                                           "vdd_recovery_fall_ns": 24.0}
-    ss_cold = toggle_figures(datasheet) | {"peak_vdg_switched_v": 2.5, "peak_cell_cas_vds_sw_v": 3.9,
-                                           "vdd_recovery_fall_ns": 41.5}
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ss_cold", ss_cold), toggle_line("ff_cold", ff_cold)])
-    stress, supply = datasheet.stress_table(datasheet.Run(str(tmp_path / "run")), str(path))
-    assert "| switched cell, cascode Vdg | 5.5 | 1.00 | 2.96 (ff_cold) | 2.54 |" in stress
-    assert "| switched cell, cascode Vds | 10.5 | not probed | 3.90 (ss_cold) | 6.60 |" in stress
-    assert "| C_H (DRN to VDD) | 5.0 | 1.00 | not probed | 4.00 |" in stress
-    assert "| ff_cold | low to high | 71.1 | 1.5 |" in supply
-    assert "| ff_cold | high to low | 1.5 | 24.0 |" in supply
-    assert "| ss_cold | high to low | 1.5 | 41.5 |" in supply
+def test_stress_table_takes_the_worst_corner(datasheet, tmp_path):
+    run = tmp_path / "run"
+    write_signoff_run(datasheet, run)
+    set_figure(run, "p1db", "ss_cold", "peak_predrv_cs_vgs_v", 1.9412)
+    set_figure(run, "p1db", "ff_cold", "peak_predrv_cs_vgs_v", 1.65)
+    set_figure(run, "p1db", "tt", "peak_cell_cas_vds_sw_v", 3.9)
+    set_figure(run, "p1db", "ss_hot", "stress_pin_top_dbm", 6.996)
+    text, table = datasheet.stress_table(datasheet.Run(str(run)))
+    assert "| pre-driver CS Vgs | 1.95 | 1.94 (ss_cold) | 0.01 |" in table
+    assert "| switched cell, cascode Vds | 10.5 | 3.90 (tt) | 6.60 |" in table
+    assert "| C_H (DRN to VDD) | 5.0 | 1.00 (tt) | 4.00 |" in table
+    assert "from -20 dBm up to +7 dBm available" in text
+    assert "The closest to its rating is the pre-driver CS Vgs, 1.94 V against 1.95 V at ss_cold." in text
+    assert len(table.splitlines()) == 2 + len(datasheet.load_stress())
 
 
-def test_toggle_missing_corner_fails(datasheet, tmp_path):
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet))])
-    with pytest.raises(datasheet.DatasheetError, match="no toggle_full summary line for ss_cold"):
-        datasheet.read_toggle(str(path))
+def test_stress_table_names_every_device(datasheet):
+    assert {name for name, _, _, _ in datasheet.load_stress()} == set(datasheet.STRESS_NAMES)
 
 
-def test_toggle_failed_corner_fails(datasheet, tmp_path):
-    failed = ("toggle_full ss_cold: the post of bench toggle_full exited with 1: ValueError: vbn still moves by "
-              "0.57 mV; see build/runs/toggle_full/spec/toggle_full/ss_cold/post.log\n")
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), failed])
-    with pytest.raises(datasheet.DatasheetError, match="the ss_cold run gave no figures"):
-        datasheet.read_toggle(str(path))
+def test_stress_figure_missing_at_a_corner_fails(datasheet, tmp_path):
+    run = tmp_path / "run"
+    write_signoff_run(datasheet, run)
+    set_figure(run, "p1db", "ss_cold", "peak_cell_cs_vgd_sw_v", "none")
+    with pytest.raises(datasheet.DatasheetError, match="p1db/ss_cold: peak_cell_cs_vgd_sw_v was not printed"):
+        datasheet.stress_table(datasheet.Run(str(run)))
 
 
-def test_toggle_summary_cut_short_fails(datasheet, tmp_path):
-    cut = toggle_line("ss_cold", toggle_figures(datasheet)).rstrip("\n") + " and 2 more\n"
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), cut])
-    with pytest.raises(datasheet.DatasheetError, match="the ss_cold summary line leaves figures out"):
-        datasheet.read_toggle(str(path))
+def test_stress_table_without_the_deck_fails(datasheet, tmp_path):
+    run = tmp_path / "run"
+    write_signoff_run(datasheet, run)
+    (run / "spec" / "p1db" / "tt" / "run.sp").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="run.sp: no such file"):
+        datasheet.stress_table(datasheet.Run(str(run)))
 
 
-def test_toggle_figure_not_a_number_fails(datasheet, tmp_path):
-    line = toggle_line("ss_cold", toggle_figures(datasheet)).replace("rise_ns=1.5", "rise_ns=none")
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)), line])
-    with pytest.raises(datasheet.DatasheetError, match="vdd_recovery_rise_ns at ss_cold is not a number: none"):
-        datasheet.read_toggle(str(path))
+def test_power_up(datasheet, tmp_path):
+    run = tmp_path / "run"
+    write_signoff_run(datasheet, run)
+    set_figure(run, "function", "ss_hot", "settled_ns", 760.0)
+    set_figure(run, "function", "tt", "settled_ns", 620.0)
+    set_figure(run, "function", "ff_cold", "read_start_ns", 977.6)
+    conditions, sentence = datasheet.power_up(datasheet.Run(str(run)))
+    assert conditions == "high range, 2.0 GHz, read 978 to 998 ns after the supply starts to rise"
+    assert "with a 100 ns supply ramp and the tone from 500 ns" in sentence
+    assert "within 0.05 dB of its reading from 760 ns after the supply starts to rise at ss_hot (620 ns at tt)" \
+        in sentence
 
 
-def test_toggle_corner_twice_fails(datasheet, tmp_path):
-    line = toggle_line("ff_cold", toggle_figures(datasheet))
-    path = write_toggle(tmp_path / "sim.log", [line, line, toggle_line("ss_cold", toggle_figures(datasheet))])
-    with pytest.raises(datasheet.DatasheetError, match="ff_cold appears twice"):
-        datasheet.read_toggle(str(path))
-
-
-@pytest.mark.parametrize("name", ["vdd_recovery_rise_ns", "vdd_dip_fall_mv", "peak_mim_out_v",
-                                  "peak_cell_cas_vgs_sw_v"])
-def test_toggle_missing_figure_fails(datasheet, tmp_path, name):
-    write_signoff_run(datasheet, tmp_path / "run")
-    ss_cold = toggle_figures(datasheet)
-    del ss_cold[name]
-    path = write_toggle(tmp_path / "sim.log", [toggle_line("ff_cold", toggle_figures(datasheet)),
-                                               toggle_line("ss_cold", ss_cold)])
-    with pytest.raises(datasheet.DatasheetError, match=f"{name} is missing at ss_cold"):
-        datasheet.stress_table(datasheet.Run(str(tmp_path / "run")), str(path))
-
-
-def test_missing_toggle_record_fails(datasheet, tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="no such record; run make toggle_full"):
-        datasheet.read_toggle(str(tmp_path / "sim.log"))
+def test_power_up_without_its_params_fails(datasheet, tmp_path):
+    run = tmp_path / "run"
+    write_signoff_run(datasheet, run)
+    (run / "spec" / "function" / "tt" / "run.sp").write_text("* no timing\n.param tramp=100n\n")
+    with pytest.raises(datasheet.DatasheetError, match="no .param trf"):
+        datasheet.power_up(datasheet.Run(str(run)))
 
 
 # whole datasheet
@@ -439,6 +424,12 @@ BENCH_FIGURES = {
 }
 
 
+# figures that the text needs at a plausible value, and the decks' timing
+FIGURES_AT = {"p1db": {"stress_pin_top_dbm": 7.0},
+              "function": {"read_start_ns": 978.5, "read_stop_ns": 998.5, "settled_ns": 600.0}}
+DECK_PARAMS = {"p1db": "pstart=-20 pa=2 na=7 ta=12n", "function": "tramp=100n trf=500n tfall=1000n trise=1100n"}
+
+
 def write_signoff_run(datasheet, folder):
     """A sign-off run folder with every figure and file the datasheet reads, all of made-up values."""
     stress = [name for name, _, _, _ in datasheet.load_stress()]
@@ -449,7 +440,10 @@ def write_signoff_run(datasheet, folder):
             lines = [f"{name} = {1.5 + index}" for index, name in enumerate(names)]
             if bench == "p1db":
                 lines += [f"peak_{name}_v = 1.0" for name in stress]
+            lines += [f"{name} = {value}" for name, value in FIGURES_AT.get(bench, {}).items()]
             (path / "post.log").write_text("\n".join(lines) + "\n")
+            if bench in DECK_PARAMS:
+                (path / "run.sp").write_text(f"* {bench} as run\n.param {DECK_PARAMS[bench]}\n")
         if bench == "model":
             for corner in CORNERS:
                 path = folder / "spec" / bench / corner
@@ -463,25 +457,7 @@ def write_signoff_run(datasheet, folder):
         writer.writerow(["step_mismatch", "tt", "0.054", "dB", "schematic"])
 
 
-def toggle_figures(datasheet, value=1.5):
-    names = [*datasheet.TOGGLE, *(key for key, _, _ in datasheet.TOGGLE_ONLY), "vdd_dip_fall_mv",
-             "vdd_dip_rise_mv", "vdd_recovery_fall_ns", "vdd_recovery_rise_ns"]
-    return {name: value for name in names}
-
-
-def toggle_line(corner, figures):
-    return f"toggle_full {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in figures.items()) + "\n"
-
-
-def write_toggle(path, lines):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(lines) + NETLIST_LINE + "signoff sim exit status 0\n")
-    return path
-
-
 def write_records(datasheet, runs):
-    write_toggle(runs / "toggle_full" / "sim.log",
-                 [toggle_line(corner, toggle_figures(datasheet)) for corner in ("ff_cold", "ss_cold")])
     write_sweep(runs / "ground_sweep" / "sim.log", [sweep_line(corner, scale) for corner in ("tt", "ss_hot")
                                                     for scale in ("0.5", "1.0")])
     (runs / "loadpull").mkdir()
@@ -511,8 +487,10 @@ def test_whole_datasheet(datasheet, whole):
     assert "`make mismatch100`, the step under mismatch at ss_hot, has no record yet." in text
     assert "`make mismatch300` gave no record" in text
     assert "RFIN lead and bond (1.0 nH)" in text and "2.7 pF series MIM" in text
-    assert "| array cell, CS Vgs | 1.95 | 1.00 | 1.50 (ff_cold) | 0.45 |" in text
-    assert "| ss_cold | low to high | 1.5 | 1.5 |" in text
+    assert "| array cell, CS Vgs (every cell) | 1.95 | 1.00 (tt) | 0.95 |" in text
+    assert "| transient gain from power-up | high range, 2.0 GHz, read 978 to 998 ns after the supply" in text
+    assert "have not been taken on the shipped circuit" in text
+    assert "supply dip" not in text and "toggle_full" not in text
     for stale in ("0.15 nH", "limits of the assembly", "1.2 nH,", "VDD bond |", "{", "}"):
         assert stale not in text
 
@@ -524,8 +502,7 @@ def test_whole_datasheet_with_mismatch_edges(datasheet, whole):
     assert "mean - 3 sigma is 11.70 dB and mean + 3 sigma is 12.30 dB" in out.read_text()
 
 
-@pytest.mark.parametrize("record", ["ground_sweep/sim.log", "loadpull/table.md", "loadpull/sim.log",
-                                    "toggle_full/sim.log"])
+@pytest.mark.parametrize("record", ["ground_sweep/sim.log", "loadpull/table.md", "loadpull/sim.log"])
 def test_whole_datasheet_missing_record_fails(datasheet, whole, record):
     run, array, runs, package, out = whole
     (runs / record).unlink()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jdmeas.spice import read_columns, read_sparams
+from jdmeas.spice import deck_params, read_columns, read_sparams
 from jdmeas.sweep import drive_steps, final_windows, mean_over, settled_windows, step_powers
 
 F0 = 2.0e9
@@ -135,3 +135,12 @@ def test_a_step_too_short_to_measure_is_dropped():
     t = uneven_grid(20 / F0, 20 * 64)
     emf = stepped_emf(t, [0.2, 0.4], 10)
     assert len(settled_windows(t, emf, F0, 8)) == 0
+
+
+def test_deck_params_scale_their_suffixes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* a deck\n.param tramp=100n trf=0.5u pstart=-20 big=2meg small=3m\n"
+                    ".PARAM lg=1.5e-9 expr={tramp*2}\n+ cont=4\nr1 a b tramp=7\n")
+    params = deck_params(str(deck))
+    assert params == pytest.approx({"tramp": 100e-9, "trf": 0.5e-6, "pstart": -20.0, "big": 2e6, "small": 3e-3,
+                                    "lg": 1.5e-9})

@@ -15,6 +15,8 @@ import sys
 from collections import namedtuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from jdmeas.spice import deck_params  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 TEST_RUN = "`make test` (signoff run)"
@@ -99,35 +101,44 @@ def characteristic(run, label, conditions, bench, name, limit, unit, source, typ
     return "| " + " | ".join(cells) + " |"
 
 
-def load_stress():
-    spec = importlib.util.spec_from_file_location("p1db_post", os.path.join(ROOT, "benches", "p1db_post.py"))
+def load_post(bench):
+    spec = importlib.util.spec_from_file_location(f"{bench}_post", os.path.join(ROOT, "benches", f"{bench}_post.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.STRESS
+    return module
 
 
-# corners of make toggle_full, and each toggle_full figure with the p1db
-# stress name that it matches
-TOGGLE_CORNERS = ["ff_cold", "ss_cold"]
-TOGGLE = {
-    "peak_cell_cs_vds_on_v": "cell_cs_vds",
-    "peak_cell_cs_vgs_v": "cell_cs_vgs",
-    "peak_vdg_on_v": "cell_cas_vdg_on",
-    "peak_vdg_switched_v": "cell_cas_vdg_sw",
-    "peak_mim_out_v": "mim_out",
-    "peak_rsw_n_vds_v": "rsw_n_vds",
-    "peak_rsw_p_vsd_v": "rsw_p_vsd",
-}
-TOGGLE_ONLY = [
-    ("peak_cell_cs_vds_sw_v", "switched cell, CS Vds", 1.95),
-    ("peak_cell_cs_vgd_sw_v", "switched cell, CS Vgd", 1.95),
-    ("peak_cell_cas_vds_sw_v", "switched cell, cascode Vds", 10.5),
-    ("peak_cell_cas_vgs_sw_v", "switched cell, cascode Vgs", 5.5),
-]
+def load_stress():
+    return load_post("p1db").STRESS
+
+
+def power_up(run):
+    """Conditions of the power-up gain row, and the sentence on when that gain has settled."""
+    start = min(run.one("function", "read_start_ns", corner) for corner in CORNERS)
+    stop = max(run.one("function", "read_stop_ns", corner) for corner in CORNERS)
+    settled, corner = worst_corner(run, "function", "settled_ns")
+    deck = os.path.join(run.folder, "spec", "function", "tt", "run.sp")
+    if not os.path.isfile(deck):
+        raise DatasheetError(f"{deck}: no such file")
+    params = deck_params(deck)
+    missing = [name for name in ("tramp", "trf") if name not in params]
+    if missing:
+        raise DatasheetError(f"{deck}: no .param {and_list(missing)}")
+    conditions = f"high range, 2.0 GHz, read {start:.0f} to {stop:.0f} ns after the supply starts to rise"
+    sentence = (
+        f"The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias "
+        f"resistors, so the gain settles only some hundreds of ns later. In `function`, with a "
+        f"{params['tramp'] * 1e9:.0f} ns supply ramp and the tone from {params['trf'] * 1e9:.0f} ns, the output stays "
+        f"within {load_post('function').STARTUP_BAND_DB} dB of its reading from {settled:.0f} ns after the supply "
+        f"starts to rise at {corner} ({run.one('function', 'settled_ns', 'tt'):.0f} ns at tt). A burst that starts "
+        f"sooner may have less gain than this table gives. No run has started the tone with the supply.")
+    return conditions, sentence
+
+
 STRESS_NAMES = {
-    "cell_cs_vds": "array cell, CS Vds (nfet_01v8)",
-    "cell_cs_vgs": "array cell, CS Vgs",
-    "cell_cs_vgd": "array cell, CS Vgd",
+    "cell_cs_vds": "always-on cell, CS Vds (nfet_01v8)",
+    "cell_cs_vgs": "array cell, CS Vgs (every cell)",
+    "cell_cs_vgd": "always-on cell, CS Vgd",
     "cell_cas_vds_on": "always-on cell, cascode Vds (nfet_g5v0d10v5)",
     "cell_cas_vdg_on": "always-on cell, cascode Vdg",
     "cell_cas_vdg_sw": "switched cell, cascode Vdg",
@@ -150,77 +161,42 @@ STRESS_NAMES = {
     "rsw_n_vds": "range switch, NMOS Vds",
     "rsw_n_vdg": "range switch, NMOS Vdg",
     "rsw_p_vsd": "range switch, PMOS Vsd",
+    "cell_cs_vds_sw": "switched cell, CS Vds",
+    "cell_cs_vgd_sw": "switched cell, CS Vgd",
+    "cell_cas_vds_sw": "switched cell, cascode Vds",
+    "cell_cas_vgs_sw": "switched cell, cascode Vgs",
 }
 
 
-def read_toggle(path):
-    """Figures of the toggle_full record by corner: a summary line is 'toggle_full CORNER: a=1, b=2'."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such record; run make toggle_full")
-    record = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.startswith("toggle_full "):
-                continue
-            label, _, rest = line.partition(": ")
-            corner = label.split()[1]
-            if corner in record:
-                raise DatasheetError(f"{path}: {corner} appears twice")
-            # signoff sim lists 30 figures of a run at most, and says how many it left out
-            if re.search(r" and \d+ more$", rest.strip()):
-                raise DatasheetError(f"{path}: the {corner} summary line leaves figures out")
-            figures = {}
-            for item in rest.strip().split(", "):
-                key, equals, value = item.partition("=")
-                if not equals:
-                    raise DatasheetError(f"{path}: the {corner} run gave no figures: {rest.strip()}")
-                try:
-                    figures[key] = float(value)
-                except ValueError:
-                    raise DatasheetError(f"{path}: {key} at {corner} is not a number: {value}") from None
-            record[corner] = figures
-    missing = [corner for corner in TOGGLE_CORNERS if corner not in record]
-    if missing:
-        raise DatasheetError(f"{path}: no toggle_full summary line for {and_list(missing)}; run make toggle_full")
-    return record
+def worst_corner(run, bench, name):
+    """Largest value of a figure over the corners, and its corner (the first one on a tie)."""
+    return max(((run.one(bench, name, corner), corner) for corner in CORNERS), key=lambda pair: pair[0])
 
 
-def toggle_figure(record, path, key, corner):
-    if key not in record[corner]:
-        raise DatasheetError(f"{path}: {key} is missing at {corner}")
-    return record[corner][key]
-
-
-def toggle_worst(record, path, key):
-    """Largest value of a toggle_full figure over the corners, and its corner (the first one on a tie)."""
-    values = [(toggle_figure(record, path, key, corner), corner) for corner in TOGGLE_CORNERS]
-    return max(values, key=lambda pair: pair[0])
-
-
-def stress_table(run, toggle_path):
-    record = read_toggle(toggle_path)
-    rows = ["| device or MIM | rating (V) | ff_cold, 6 dB past OP1dB (V) | RANGE toggled at full drive, "
-            "worst corner (V) | least margin (V) |", "|---|---|---|---|---|"]
-    matched = {value: key for key, value in TOGGLE.items()}
+def stress_table(run):
+    """Each device's peak over the whole stepped drive of p1db at the worst corner, and the top of that drive."""
+    deck = os.path.join(run.folder, "spec", "p1db", "tt", "run.sp")
+    if not os.path.isfile(deck):
+        raise DatasheetError(f"{deck}: no such file")
+    params = deck_params(deck)
+    if "pstart" not in params:
+        raise DatasheetError(f"{deck}: no .param pstart")
+    top = min(run.one("p1db", "stress_pin_top_dbm", corner) for corner in CORNERS)
+    rows = ["| device or MIM | rating (V) | peak, worst corner (V) | least margin in this table (V) |",
+            "|---|---|---|---|"]
+    closest = None
     for name, rating, _, _ in load_stress():
-        peak = run.one("p1db", f"peak_{name}_v", "ff_cold")
-        worst, shown = peak, "not probed"
-        if name in matched:
-            toggled, corner = toggle_worst(record, toggle_path, matched[name])
-            worst, shown = max(peak, toggled), f"{number(toggled)} ({corner})"
-        rows.append(f"| {STRESS_NAMES[name]} | {rating} | {number(peak)} | {shown} | {number(rating - worst)} |")
-    for key, label, rating in TOGGLE_ONLY:
-        toggled, corner = toggle_worst(record, toggle_path, key)
-        rows.append(f"| {label} | {rating} | not probed | {number(toggled)} ({corner}) | "
-                    f"{number(rating - toggled)} |")
-
-    supply = ["| corner | RANGE edge | supply dip (mV) | recovery to within 10 mV (ns) |", "|---|---|---|---|"]
-    for corner in TOGGLE_CORNERS:
-        for edge, words in (("fall", "high to low"), ("rise", "low to high")):
-            dip = toggle_figure(record, toggle_path, f"vdd_dip_{edge}_mv", corner)
-            recovery = toggle_figure(record, toggle_path, f"vdd_recovery_{edge}_ns", corner)
-            supply.append(f"| {corner} | {words} | {number(dip, 1)} | {number(recovery, 1)} |")
-    return "\n".join(rows), "\n".join(supply)
+        peak, corner = worst_corner(run, "p1db", f"peak_{name}_v")
+        rows.append(f"| {STRESS_NAMES[name]} | {rating} | {number(peak)} ({corner}) | {number(rating - peak)} |")
+        if closest is None or rating - peak < closest[0]:
+            closest = (rating - peak, STRESS_NAMES[name], peak, rating, corner)
+    margin, label, peak, rating, corner = closest
+    text = (f"Peak voltage across each device and MIM over the whole stepped drive of `p1db` ({TEST_RUN}), at "
+            f"2.0 GHz in the high range from {params['pstart']:+.0f} dBm up to {top:+.0f} dBm available, at each "
+            f"of the four corners; each row gives the worst corner and names it. {top:+.0f} dBm available is the "
+            f"highest input power that this table covers. The closest to its rating is the {label}, "
+            f"{number(peak)} V against {rating} V at {corner}.")
+    return text, "\n".join(rows)
 
 
 def imd3_table(run):
@@ -776,7 +752,7 @@ def pending_rows():
     return "\n".join(f"| `{key}` | {reason.strip()} |" for key, reason in rows)
 
 
-def electrical(run):
+def electrical(run, up_conditions):
     row = lambda *args, **kwargs: characteristic(run, *args, **kwargs)  # noqa: E731
     sp, p1, md = "sparam", "p1db", "model"
     return "\n".join([
@@ -825,7 +801,7 @@ def electrical(run):
             digits=3),
         row("quiescent supply power", "high range", "quiescent", "pq_mw", "at most 40", "mW", EXTRACTED,
             corners=["tt"]),
-        row("transient gain from power-up", "high range, 2.0 GHz", "function", "gain_hi_db", "at least 12", "dB",
+        row("transient gain from power-up", up_conditions, "function", "gain_hi_db", "at least 12", "dB",
             EXTRACTED),
         row("gain step, settled transient", "2.0 GHz at -20 dBm, each range held to settle", "toggle", "step_db",
             "11.4 to 12.6 (own row)", "dB", EXTRACTED, typical="middle"),
@@ -899,9 +875,11 @@ The driver is assembled in a 16-lead 3 x 3 mm QFN with an exposed paddle, modell
 
 ## Electrical characteristics
 
-Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The package sweep above, the mismatch and load-pull records below and the stress under a RANGE toggle come from the make targets that they name.
+Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The package sweep above and the mismatch and load-pull records below come from the make targets that they name.
 
 {electrical}
+
+{power_up}
 
 The step's mismatch sigma at 2.0 GHz is {sigma30:.3f} dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave {sigma300} over 300 samples, on the circuits of one tuning earlier. {edges}
 
@@ -937,13 +915,9 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 ## Peak stress
 
-Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, {test_run}) and with RANGE toggled at full drive in the package (`make toggle_full`). The toggle is run at ff_cold and ss_cold with 6 dBm available at 2.0 GHz (6 dB past the input 1 dB point at ff_cold), and its column gives the larger of the two corners and names it. The `make toggle_full` record under `runs/` predates the class-J output network and the 1 kohm G2 bias resistor, and was not made again. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
+{stress_text} In the high range the switched cells carry the always-on cells' drive; their stress in the low range at full drive, and the stress with RANGE toggled at full drive, have not been taken on the shipped circuit. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
 
 {stress}
-
-The table below gives the on-die supply (VDD to VSSO) at each RANGE edge of that run. The dip is the lowest instantaneous supply from 2 ns before the edge to 40 ns after it, below its average before the toggle. It includes the RF ripple, so at full drive it holds the ripple of the high range as well as any step of the average. The supply has recovered once its average over an RF period stays within 10 mV of the value it settles at in the new range, and a recovery of 0 means that the average never left that band.
-
-{toggle_supply}
 
 ## Area and external parts
 
@@ -972,7 +946,8 @@ def write_datasheet(run_folder, array_run, out, runs=os.path.join(ROOT, "runs"),
         raise DatasheetError(f"{run_folder}: no such run folder")
     run = Run(run_folder)
 
-    stress, toggle_supply = stress_table(run, os.path.join(runs, "toggle_full", "sim.log"))
+    stress_text, stress = stress_table(run)
+    up_conditions, up_sentence = power_up(run)
     area, verdict = array_area(array_run)
     values = os.path.join(run.folder, "spec", "values.csv")
     if not os.path.isfile(values):
@@ -998,9 +973,10 @@ def write_datasheet(run_folder, array_run, out, runs=os.path.join(ROOT, "runs"),
 
     text = TEMPLATE.format(
         run=shown(run.folder), array_run=shown(array_run),
-        electrical=electrical(run), sigma30=sigma[0], sigma300=sigma300, rapp_rms=rapp_rms,
+        electrical=electrical(run, up_conditions), power_up=up_sentence, sigma30=sigma[0], sigma300=sigma300,
+        rapp_rms=rapp_rms,
         edges=mismatch_edges(os.path.join(runs, "mismatch100", "edges.md")),
-        imd3=imd3_table(run), stress=stress, toggle_supply=toggle_supply, test_run=TEST_RUN, area=area,
+        imd3=imd3_table(run), stress=stress, stress_text=stress_text, area=area,
         array_verdict=verdict, pending=pending_rows(), imd3_lowest=IMD3_LOWEST_DBM,
         agreement=agreement_table(run),
         package=package_table, package_notes=package_notes, rfin_nh=plain(rf["RFIN"]), rfout_nh=plain(rf["RFOUT"]),

@@ -4,7 +4,6 @@ import argparse
 import csv
 import io
 import os
-import re
 import sys
 
 import matplotlib
@@ -19,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches.p1db_post import COLUMNS, F0, step_windows  # noqa: E402
 from jdmeas import dbm_to_w, pae_pct  # noqa: E402
-from jdmeas.spice import read_columns, read_sparams  # noqa: E402
+from jdmeas.spice import deck_params, read_columns, read_sparams  # noqa: E402
 from jdmeas.sweep import mean_over, step_powers  # noqa: E402
 
 DEFAULT_RUN = os.path.join("build", "signoff", "jewel_drive")
@@ -83,18 +82,10 @@ def read_sparam_db(path):
     return net.f[inside], net.s_db[inside, 1, 0], net.s_db[inside, 0, 0]
 
 
-def deck_params(path):
-    """Plain numbers given on the .param lines of a deck."""
-    with open(existing(path)) as handle:
-        lines = [line for line in handle if line.lower().startswith(".param")]
-    return {name.lower(): float(value) for line in lines
-            for name, value in re.findall(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=\s|$)", line, re.I)}
-
-
 def read_p1db(path, vdd):
     """Pin, Pout and PAE of each drive step of the p1db bench."""
     deck = os.path.join(os.path.dirname(path), "run.sp")
-    params = deck_params(deck)
+    params = deck_params(existing(deck))
     if not {"pstart", "pa", "na", "pb", "nb", "pc", "nc"} <= params.keys():
         raise InputError(f"{deck}: pstart, pa, na, pb, nb, pc and nc are not all given as numbers")
     if "vdd" in params and abs(params["vdd"] - vdd) > 1e-6:

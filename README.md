@@ -53,7 +53,7 @@ Every large-signal figure comes from settled drive steps. G2's bias resistor is 
 
 The driver is stable with the package's spread. With every inductance of `benches/jd_package.inc` scaled from 0.5 to 2 times at every corner (`make ground_sweep`, `runs/ground_sweep`, final circuits), K and mu stay above 1 from 0.1 to 15 GHz in both ranges, idle and with the array's raised bias. With twice the package K is least at 1.250 at tt, 1.278 at ss_hot and 1.266 at ss_cold (each at 15 GHz) and 1.108 at ff_cold (at 2.05 GHz), mu is at least 1.001, and the step stays within 11.97 to 12.38 dB. The on-die route to the second edge's bonds from 0.1 to 0.7 nH keeps K at least 1.44, and the paddle's via array from 15 to 100 pH at least 1.12. With the pre-driver also raised to its mean current at OP1dB (about 9 mA), K is now at least 1.014 (ff_cold, twice the package, 2.25 GHz), so that case is closed. The class-J network first took K to 0.952 near 7.2 GHz at ss_cold with the package doubled, and a 50 ohm and 0.2 pF branch from RFOUT to VSS mends it (`notes/failures.md`). The pre-driver loop keeps at least 80.6 deg of phase margin with the package at 0.5 and 2 times (at ss_hot and ss_cold with twice the package its loop gain stays under 0 dB, so it has no crossing, and the sweep's log reports those runs as not measured), and the jd_stab loop peaks at -17.6 dB.
 
-Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`, final circuits), the step is 11.91 to 12.22 dB at tt, 11.90 to 12.15 dB at ss_hot, 12.02 to 12.20 dB at ss_cold and 11.87 to 12.32 dB at ff_cold. The high range's gain into that load falls to 10.75 dB at ss_hot and 10.82 dB at ss_cold (1.9 GHz, load phase 120 deg), under the 12 dB that the specification asks into 50 ohm; it was 11.85 dB with the earlier output network. The record of `make toggle_full` (`runs/toggle_full`) is from the circuits before the class-J network and the 1 kohm G2 bias resistor, because its 35-minute run was stopped to leave the cores to the final `.ci/run`. On those circuits: with RANGE toggled at full drive on the package (`make toggle_full`, `runs/toggle_full`, 400 ns for the bias to settle before the first edge), the die's supply reads 1.883 V at ff_cold and 1.705 V at ss_cold, and dips by 72 mV at ff_cold and by 40 and 21 mV at ss_cold at the edges. The dips are the RF ripple of the high range: averaged over one period the supply stays within 10 mV at every edge. Through the toggle VDDP moves by at most 11.6 mV, VBN by 4.5 mV, VBP by 0.5 mV and G2 by 7.1 mV. The closest device to its rating is the array's CS gate, at 1.68 V against 1.95 V at ff_cold. All of these are from the extracted array.
+Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`, final circuits), the step is 11.91 to 12.22 dB at tt, 11.90 to 12.15 dB at ss_hot, 12.02 to 12.20 dB at ss_cold and 11.87 to 12.32 dB at ff_cold. The high range's gain into that load falls to 10.75 dB at ss_hot and 10.82 dB at ss_cold (1.9 GHz, load phase 120 deg), under the 12 dB that the specification asks into 50 ohm; it was 11.85 dB with the earlier output network. The stress and the supply with RANGE toggled at full drive (`make toggle_full`) have not been taken on the shipped circuit: the record under `runs/toggle_full` is from the circuits before the class-J network and the 1 kohm G2 bias resistor, and the datasheet gives none of its figures.
 
 The final `.ci/run` (commit de5f6b2, a fresh clone with an empty HOME, 8 cores, with nothing else running) took 3386 s (56 minutes), over the 45-minute target. Its spec stage took 2464 s, and its longest benches were `p1db` at the cold corners (about 30 minutes each with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4) and `opstep` (two drivers side by side), which start last. The planted faults took 894 s, most of it the toggle fault's four corners, two at a time. It ended with SIGNOFF OPEN on `signoff/jewel_drive.toml`, whose only misses are the two class-J rows on the pending list, and SIGNOFF PASS on `signoff/jd_array.toml`, so the driver is not signed off. The run before it, on commit 3342ae4, stopped with an error in `function` at ss_hot and ss_cold, whose first window had been moved too early (`notes/failures.md`); its other figures are those of the table above. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from the final run and the records under `runs/`.
 
@@ -71,7 +71,7 @@ make          # installs the Python packages, draws the array and runs every ben
 make layout   # draws jd_array into build/layout/jd_array.gds from Magic's device generators
 make test     # what CI runs: pytest, the pending list, the layout, then signoff run on
               # signoff/jewel_drive.toml and signoff/jd_array.toml
-make datasheet  # doc/datasheet.md and its plots from the last make test and make toggle_full
+make datasheet  # doc/datasheet.md and its plots from the last make test and the records under runs/
 make ground_sweep  # at every corner: the package scaled 0.5 to 2 times, the via array, the on-die
                    # route, the pre-driver at its mean current at OP1dB, both loops
 make loadpull   # the step into a VSWR 2:1 load at twelve phases, every corner
