@@ -347,9 +347,13 @@ def set_figure(folder, bench, corner, name, value):
     log.write_text("\n".join(lines + [f"{name} = {value}"]) + "\n")
 
 
-def test_stress_table_takes_the_worst_corner(datasheet, tmp_path):
-    run = tmp_path / "run"
-    write_signoff_run(datasheet, run)
+@pytest.fixture
+def run(datasheet, tmp_path):
+    write_signoff_run(datasheet, tmp_path / "run")
+    return tmp_path / "run"
+
+
+def test_stress_table_takes_the_worst_corner(datasheet, run):
     set_figure(run, "p1db", "ss_cold", "peak_predrv_cs_vgs_v", 1.9412)
     set_figure(run, "p1db", "ff_cold", "peak_predrv_cs_vgs_v", 1.65)
     set_figure(run, "p1db", "tt", "peak_cell_cas_vds_sw_v", 3.9)
@@ -359,7 +363,7 @@ def test_stress_table_takes_the_worst_corner(datasheet, tmp_path):
     assert "| switched cell, cascode Vds | 10.5 | 3.90 (tt) | 6.60 |" in table
     assert "| C_H (DRN to VDD) | 5.0 | 1.00 (tt) | 4.00 |" in table
     assert "from -20 dBm up to +7 dBm available" in text
-    assert "The closest to its rating is the pre-driver CS Vgs, 1.94 V against 1.95 V at ss_cold." in text
+    assert "The closest to its rating is the pre-driver CS Vgs, 1.941 V against 1.95 V at ss_cold." in text
     assert len(table.splitlines()) == 2 + len(datasheet.load_stress())
 
 
@@ -367,25 +371,19 @@ def test_stress_table_names_every_device(datasheet):
     assert {name for name, _, _, _ in datasheet.load_stress()} == set(datasheet.STRESS_NAMES)
 
 
-def test_stress_figure_missing_at_a_corner_fails(datasheet, tmp_path):
-    run = tmp_path / "run"
-    write_signoff_run(datasheet, run)
+def test_stress_figure_missing_at_a_corner_fails(datasheet, run):
     set_figure(run, "p1db", "ss_cold", "peak_cell_cs_vgd_sw_v", "none")
     with pytest.raises(datasheet.DatasheetError, match="p1db/ss_cold: peak_cell_cs_vgd_sw_v was not printed"):
         datasheet.stress_table(datasheet.Run(str(run)))
 
 
-def test_stress_table_without_the_deck_fails(datasheet, tmp_path):
-    run = tmp_path / "run"
-    write_signoff_run(datasheet, run)
+def test_stress_table_without_the_deck_fails(datasheet, run):
     (run / "spec" / "p1db" / "tt" / "run.sp").unlink()
     with pytest.raises(datasheet.DatasheetError, match="run.sp: no such file"):
         datasheet.stress_table(datasheet.Run(str(run)))
 
 
-def test_power_up(datasheet, tmp_path):
-    run = tmp_path / "run"
-    write_signoff_run(datasheet, run)
+def test_power_up(datasheet, run):
     set_figure(run, "function", "ss_hot", "settled_ns", 760.0)
     set_figure(run, "function", "tt", "settled_ns", 620.0)
     set_figure(run, "function", "ff_cold", "read_start_ns", 977.6)
@@ -396,9 +394,7 @@ def test_power_up(datasheet, tmp_path):
         in sentence
 
 
-def test_power_up_without_its_params_fails(datasheet, tmp_path):
-    run = tmp_path / "run"
-    write_signoff_run(datasheet, run)
+def test_power_up_without_its_params_fails(datasheet, run):
     (run / "spec" / "function" / "tt" / "run.sp").write_text("* no timing\n.param tramp=100n\n")
     with pytest.raises(datasheet.DatasheetError, match="no .param trf"):
         datasheet.power_up(datasheet.Run(str(run)))

@@ -195,7 +195,7 @@ def stress_table(run):
             f"2.0 GHz in the high range from {params['pstart']:+.0f} dBm up to {top:+.0f} dBm available, at each "
             f"of the four corners; each row gives the worst corner and names it. {top:+.0f} dBm available is the "
             f"highest input power that this table covers. The closest to its rating is the {label}, "
-            f"{number(peak)} V against {rating} V at {corner}.")
+            f"{number(peak, 3)} V against {rating} V at {corner}.")
     return text, "\n".join(rows)
 
 

@@ -254,3 +254,7 @@ Fix: 50 ohm and 0.2 pF from RFOUT to VSS in `jd_outmatch`, with the series MIMs 
 ## Function bench cut too short
 
 To save time in `.ci/run`, `function` was shortened to read the high range at 830 ns instead of 1030 ns. At ss_hot and ss_cold the output was still moving by more than 0.05 dB at 730 ns, because G1's bias pole (about 55 ns) settles after G2's now, and the bench's own check stopped with an error. Fix: the first range edge at 1000 ns, the run 50 ns shorter than before.
+
+## p1db past its time-out at the cold corners
+
+On an 8-core machine with every core busy, `.ci/run` stopped `p1db` at ss_cold and ff_cold after its 60-minute time-out; a `signoff sim` of the same bench at the four corners, four and then eight runs side by side, took 56 minutes at ss_cold and passed 60 at ff_cold. The same bench had taken about 30 minutes a corner on the machine of the run before. `sparam` took 26 s at tt alone, as before, so the difference lies in the long transients. A 30 ns piece of the deck took 23 s with KLU as with SPARSE, with about 70 % of it in loading the devices, so the solver is not the cost. Fix: `patience = 2` in the configuration, so that every time-out is twice the tool's own. The cost of the stepped drive itself, and the 45-minute aim for `.ci/run`, are still open.
