@@ -647,3 +647,26 @@ ground_sweep`` on the same network.
      - The step at drive is a row (``step_op``, from ``opstep``), and
        ``toggle_full`` prints VCAS_SW under full drive.
      - ``signoff run``: ``step_op`` 11.60 to 11.87 dB.
+
+Review of the datasheet
+-----------------------
+
+G1 comes from a reading of the datasheet against the reader's own runs of
+the whole driver in its QFN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and its result
+   * - G1
+     - major
+     - Stress stopped at +3 dBm, ff_cold; toggle column predated the
+       circuit; power-up gave no settling time.
+     - Peaks over the whole drive to +7 dBm, four corners; toggle figures
+       withdrawn; settling printed.
+     - ``p1db``: pre-driver CS Vgs 1.948 V at ss_cold.

@@ -18,7 +18,7 @@ The blocks, their ports and the changes from the original plan are described in 
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`: `signoff run signoff/jewel_drive.toml` and `signoff run signoff/jd_array.toml`) on a fresh clone of commit de5f6b2 with an empty HOME, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics, every bench in the QFN. That run also makes the 30-sample mismatch run at tt and plants the faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Rows marked "own" are the project's rows in `signoff/jewel_drive.toml`, beside the locked ones.
+The figures below come from one `.ci/run` (`make test`: `signoff run signoff/jewel_drive.toml` and `signoff run signoff/jd_array.toml`) on a fresh clone of commit 8edb5ce with an empty HOME, with `jd_array` from its drawing, extracted with capacitance, and the other blocks as schematics, every bench in the QFN. That run also makes the 30-sample mismatch run at tt and plants the faults. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Rows marked "own" are the project's rows in `signoff/jewel_drive.toml`, beside the locked ones.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The driver is stable with the package's spread. With every inductance of `benche
 
 Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `runs/loadpull`, final circuits), the step is 11.91 to 12.22 dB at tt, 11.90 to 12.15 dB at ss_hot, 12.02 to 12.20 dB at ss_cold and 11.87 to 12.32 dB at ff_cold. The high range's gain into that load falls to 10.75 dB at ss_hot and 10.82 dB at ss_cold (1.9 GHz, load phase 120 deg), under the 12 dB that the specification asks into 50 ohm; it was 11.85 dB with the earlier output network. The stress and the supply with RANGE toggled at full drive (`make toggle_full`) have not been taken on the shipped circuit: the record under `runs/toggle_full` is from the circuits before the class-J network and the 1 kohm G2 bias resistor, and the datasheet gives none of its figures.
 
-The final `.ci/run` (commit de5f6b2, a fresh clone with an empty HOME, 8 cores, with nothing else running) took 3386 s (56 minutes), over the 45-minute target. Its spec stage took 2464 s, and its longest benches were `p1db` at the cold corners (about 30 minutes each with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4) and `opstep` (two drivers side by side), which start last. The planted faults took 894 s, most of it the toggle fault's four corners, two at a time. It ended with SIGNOFF OPEN on `signoff/jewel_drive.toml`, whose only misses are the two class-J rows on the pending list, and SIGNOFF PASS on `signoff/jd_array.toml`, so the driver is not signed off. The run before it, on commit 3342ae4, stopped with an error in `function` at ss_hot and ss_cold, whose first window had been moved too early (`notes/failures.md`); its other figures are those of the table above. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from the final run and the records under `runs/`.
+The final `.ci/run` (commit 8edb5ce, a fresh clone with an empty HOME, 8 cores, beside it only a short `signoff run` of jd_array in another clone) passed in 6457 s (108 minutes): far over the 45-minute target and close to the 120 minutes past which CI is refused. Its spec stage took 4749 s. On this machine the long transients ran about twice as long as on the machine of the run before (3386 s on commit de5f6b2): `p1db` took 40 (ss_hot) to 66 (ff_cold) minutes a corner with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4, and ran past its 60-minute time-out at ss_cold and ff_cold in a run before this one, so the configuration now doubles every time-out (`patience = 2`, `notes/failures.md`). The planted faults took 1666 s, most of it the toggle fault's four corners, two at a time. It ended with SIGNOFF OPEN on `signoff/jewel_drive.toml`, whose only misses are the two class-J rows on the pending list, and SIGNOFF PASS on `signoff/jd_array.toml`, so the driver is not signed off. Its figures are those of the run on de5f6b2, whose circuits it shares. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from this run and the records under `runs/`.
 
 The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
 

@@ -71,7 +71,7 @@ S21, the step, K and mu are all met up to a package scale of 2 at tt, ss_hot, ss
 
 ## Electrical characteristics
 
-Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The package sweep above, the mismatch and load-pull records below and the stress under a RANGE toggle come from the make targets that they name.
+Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, high resistance and capacitance), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). Typ is tt. "Extracted array" means the whole driver on transistors, with jd_array from its drawing extracted with capacitance and the other blocks as schematics with estimated wire loads. "Model" means the Python model in `jdmodel/`, built at each corner from block simulations of the same run. Every figure of this table comes from the one `make test` run named at the top of this file. The package sweep above and the mismatch and load-pull records below come from the make targets that they name.
 
 | parameter | conditions | min | typ | max | limit | unit | from | run |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 | X(2 f0) / Ropt | at DRN, array idle | -1.405 | -1.229 | -1.061 | -1.178 within 10 % (own row) |  | extracted array | `make test` (signoff run) |
 | Re Z(2 f0) / Ropt | at DRN, array idle | 0.104 | 0.123 | 0.162 | at most 0.1 (own row) |  | extracted array | `make test` (signoff run) |
 | quiescent supply power | high range |  | 17.27 |  | at most 40 | mW | extracted array | `make test` (signoff run) |
-| transient gain from power-up | high range, 2.0 GHz | 14.30 | 16.00 | 17.89 | at least 12 | dB | extracted array | `make test` (signoff run) |
+| transient gain from power-up | high range, 2.0 GHz, read 978 to 998 ns after the supply starts to rise | 14.30 | 16.00 | 17.89 | at least 12 | dB | extracted array | `make test` (signoff run) |
 | gain step, settled transient | 2.0 GHz at -20 dBm, each range held to settle | 12.01 | 12.10 | 12.17 | 11.4 to 12.6 (own row) | dB | extracted array | `make test` (signoff run) |
 | range switching time | to within 0.1 dB, falling and rising RANGE | 88 | 127 | 166 | at most 1000 (own row) | ns | extracted array | `make test` (signoff run) |
 | bias start-up | 1 us and 1 ms supply ramps | 0.00 | 0.00 | 0.00 | at most 10 | us | extracted array | `make test` (signoff run) |
@@ -114,6 +114,8 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 | AM-PM at OP1dB | against small signal | -7.3 | 4.9 | 15.3 |  | deg | model | `make test` (signoff run) |
 | output noise, high range | 2.0 GHz, into 50 ohm, estimate | -156.2 | -153.6 | -153.1 |  | dBm/Hz | model | `make test` (signoff run) |
 | output noise, low range | 2.0 GHz, into 50 ohm, estimate | -167.2 | -164.7 | -164.6 |  | dBm/Hz | model | `make test` (signoff run) |
+
+The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias resistors, so the gain settles only some hundreds of ns later. In `function`, with a 100 ns supply ramp and the tone from 500 ns, the output stays within 0.05 dB of its reading from 760 ns after the supply starts to rise at ss_hot (620 ns at tt). A burst that starts sooner may have less gain than this table gives. No run has started the tone with the supply.
 
 The step's mismatch sigma at 2.0 GHz is 0.063 dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave 0.056 dB over 300 samples, on the circuits of one tuning earlier. Over 100 samples at ss_hot (`make mismatch100`, extracted array) the step comes closest to its 11.4 to 12.6 dB window at 2.10 GHz, where mean - 3 sigma is 11.73 dB and mean + 3 sigma is 12.07 dB. Both edges lie inside the window at every frequency.
 
@@ -177,48 +179,39 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 ## Peak stress
 
-Peak voltage across each device and MIM, from the stepped drive up to 6 dB past OP1dB at ff_cold (`p1db`, `make test` (signoff run)) and with RANGE toggled at full drive in the package (`make toggle_full`). The toggle is run at ff_cold and ss_cold with 6 dBm available at 2.0 GHz (6 dB past the input 1 dB point at ff_cold), and its column gives the larger of the two corners and names it. The `make toggle_full` record under `runs/` predates the class-J output network and the 1 kohm G2 bias resistor, and was not made again. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
+Peak voltage across each device and MIM over the whole stepped drive of `p1db` (`make test` (signoff run)), at 2.0 GHz in the high range from -20 dBm up to +7 dBm available, at each of the four corners; each row gives the worst corner and names it. +7 dBm available is the highest input power that this table covers. The closest to its rating is the pre-driver CS Vgs, 1.948 V against 1.95 V at ss_cold. In the high range the switched cells carry the always-on cells' drive; their stress in the low range at full drive, and the stress with RANGE toggled at full drive, have not been taken on the shipped circuit. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
 
-| device or MIM | rating (V) | ff_cold, 6 dB past OP1dB (V) | RANGE toggled at full drive, worst corner (V) | least margin (V) |
-|---|---|---|---|---|
-| array cell, CS Vds (nfet_01v8) | 1.95 | 1.06 | 1.05 (ff_cold) | 0.89 |
-| array cell, CS Vgs | 1.95 | 1.61 | 1.68 (ff_cold) | 0.27 |
-| array cell, CS Vgd | 1.95 | 1.47 | not probed | 0.48 |
-| always-on cell, cascode Vds (nfet_g5v0d10v5) | 10.5 | 4.24 | not probed | 6.26 |
-| always-on cell, cascode Vdg | 5.5 | 3.29 | 2.84 (ff_cold) | 2.21 |
-| switched cell, cascode Vdg | 5.5 | 3.05 | 2.95 (ff_cold) | 2.45 |
-| always-on cell, cascode Vgs | 5.5 | 1.87 | not probed | 3.63 |
-| C_H (DRN to VDD) | 5.0 | 3.29 | not probed | 1.71 |
-| 2 f0 trap MIM | 5.0 | 2.33 | not probed | 2.67 |
-| series output MIM | 5.0 | 3.12 | 2.77 (ff_cold) | 1.88 |
-| jd_stab MIM | 5.0 | 1.52 | not probed | 3.48 |
-| VDD decoupling | 5.0 | 1.96 | not probed | 3.04 |
-| VDDP decoupling | 5.0 | 1.86 | not probed | 3.14 |
-| VCAS_SW decoupling | 5.0 | 2.05 | not probed | 2.95 |
-| pre-driver CS Vds (nfet_01v8) | 1.95 | 1.06 | not probed | 0.89 |
-| pre-driver CS Vgs | 1.95 | 1.35 | not probed | 0.60 |
-| pre-driver CS Vgd | 1.95 | 1.28 | not probed | 0.67 |
-| pre-driver cascode Vds (nfet_g5v0d10v5) | 10.5 | 1.95 | not probed | 8.55 |
-| pre-driver cascode Vdg | 5.5 | 1.14 | not probed | 4.36 |
-| pre-driver cascode Vgs | 5.5 | 1.31 | not probed | 4.19 |
-| pre-driver DC block | 5.0 | 1.15 | not probed | 3.85 |
-| pre-driver feedback MIM | 5.0 | 2.33 | not probed | 2.67 |
-| range switch, NMOS Vds | 10.5 | 2.05 | 2.03 (ff_cold) | 8.45 |
-| range switch, NMOS Vdg | 5.5 | 2.05 | not probed | 3.45 |
-| range switch, PMOS Vsd | 10.5 | 0.25 | 1.94 (ff_cold) | 8.56 |
-| switched cell, CS Vds | 1.95 | not probed | 1.08 (ff_cold) | 0.87 |
-| switched cell, CS Vgd | 1.95 | not probed | 1.68 (ff_cold) | 0.27 |
-| switched cell, cascode Vds | 10.5 | not probed | 3.69 (ff_cold) | 6.81 |
-| switched cell, cascode Vgs | 5.5 | not probed | 1.66 (ff_cold) | 3.84 |
-
-The table below gives the on-die supply (VDD to VSSO) at each RANGE edge of that run. The dip is the lowest instantaneous supply from 2 ns before the edge to 40 ns after it, below its average before the toggle. It includes the RF ripple, so at full drive it holds the ripple of the high range as well as any step of the average. The supply has recovered once its average over an RF period stays within 10 mV of the value it settles at in the new range, and a recovery of 0 means that the average never left that band.
-
-| corner | RANGE edge | supply dip (mV) | recovery to within 10 mV (ns) |
+| device or MIM | rating (V) | peak, worst corner (V) | least margin in this table (V) |
 |---|---|---|---|
-| ff_cold | high to low | 71.6 | 0.0 |
-| ff_cold | low to high | 71.5 | 0.0 |
-| ss_cold | high to low | 40.2 | 0.0 |
-| ss_cold | low to high | 20.8 | 0.0 |
+| always-on cell, CS Vds (nfet_01v8) | 1.95 | 1.07 (ff_cold) | 0.88 |
+| array cell, CS Vgs (every cell) | 1.95 | 1.63 (ff_cold) | 0.32 |
+| always-on cell, CS Vgd | 1.95 | 1.49 (ff_cold) | 0.46 |
+| always-on cell, cascode Vds (nfet_g5v0d10v5) | 10.5 | 4.26 (ff_cold) | 6.24 |
+| always-on cell, cascode Vdg | 5.5 | 3.32 (ff_cold) | 2.18 |
+| switched cell, cascode Vdg | 5.5 | 3.07 (ff_cold) | 2.43 |
+| always-on cell, cascode Vgs | 5.5 | 1.87 (ff_cold) | 3.63 |
+| C_H (DRN to VDD) | 5.0 | 3.32 (ff_cold) | 1.68 |
+| 2 f0 trap MIM | 5.0 | 2.34 (ff_cold) | 2.66 |
+| series output MIM | 5.0 | 3.13 (ff_cold) | 1.87 |
+| jd_stab MIM | 5.0 | 1.56 (ff_cold) | 3.44 |
+| VDD decoupling | 5.0 | 1.96 (ff_cold) | 3.04 |
+| VDDP decoupling | 5.0 | 1.86 (ff_cold) | 3.14 |
+| VCAS_SW decoupling | 5.0 | 2.05 (ff_cold) | 2.95 |
+| pre-driver CS Vds (nfet_01v8) | 1.95 | 1.09 (ff_cold) | 0.86 |
+| pre-driver CS Vgs | 1.95 | 1.95 (ss_cold) | 0.00 |
+| pre-driver CS Vgd | 1.95 | 1.91 (ss_cold) | 0.04 |
+| pre-driver cascode Vds (nfet_g5v0d10v5) | 10.5 | 2.05 (ff_cold) | 8.45 |
+| pre-driver cascode Vdg | 5.5 | 1.15 (ff_cold) | 4.35 |
+| pre-driver cascode Vgs | 5.5 | 1.34 (ff_cold) | 4.16 |
+| pre-driver DC block | 5.0 | 1.15 (ff_cold) | 3.85 |
+| pre-driver feedback MIM | 5.0 | 2.76 (ff_cold) | 2.24 |
+| range switch, NMOS Vds | 10.5 | 2.05 (ff_cold) | 8.45 |
+| range switch, NMOS Vdg | 5.5 | 2.05 (ff_cold) | 3.45 |
+| range switch, PMOS Vsd | 10.5 | 0.26 (ff_cold) | 10.24 |
+| switched cell, CS Vds | 1.95 | 1.12 (ff_cold) | 0.83 |
+| switched cell, CS Vgd | 1.95 | 1.57 (ff_cold) | 0.38 |
+| switched cell, cascode Vds | 10.5 | 4.05 (ff_cold) | 6.45 |
+| switched cell, cascode Vgs | 5.5 | 1.66 (ff_cold) | 3.84 |
 
 ## Area and external parts
 
