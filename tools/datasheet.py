@@ -112,18 +112,24 @@ def load_stress():
     return load_post("p1db").STRESS
 
 
+def run_params(run, bench, names):
+    """The .param values of a bench's deck as run at tt, which must give every one of names."""
+    deck = os.path.join(run.folder, "spec", bench, "tt", "run.sp")
+    if not os.path.isfile(deck):
+        raise DatasheetError(f"{deck}: no such file")
+    params = deck_params(deck)
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise DatasheetError(f"{deck}: no .param {and_list(missing)}")
+    return params
+
+
 def power_up(run):
     """Conditions of the power-up gain row, and the sentence on when that gain has settled."""
     start = min(run.one("function", "read_start_ns", corner) for corner in CORNERS)
     stop = max(run.one("function", "read_stop_ns", corner) for corner in CORNERS)
     settled, corner = worst_corner(run, "function", "settled_ns")
-    deck = os.path.join(run.folder, "spec", "function", "tt", "run.sp")
-    if not os.path.isfile(deck):
-        raise DatasheetError(f"{deck}: no such file")
-    params = deck_params(deck)
-    missing = [name for name in ("tramp", "trf") if name not in params]
-    if missing:
-        raise DatasheetError(f"{deck}: no .param {and_list(missing)}")
+    params = run_params(run, "function", ("tramp", "trf"))
     conditions = f"high range, 2.0 GHz, read {start:.0f} to {stop:.0f} ns after the supply starts to rise"
     sentence = (
         f"The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias "
@@ -175,22 +181,17 @@ def worst_corner(run, bench, name):
 
 def stress_table(run):
     """Each device's peak over the whole stepped drive of p1db at the worst corner, and the top of that drive."""
-    deck = os.path.join(run.folder, "spec", "p1db", "tt", "run.sp")
-    if not os.path.isfile(deck):
-        raise DatasheetError(f"{deck}: no such file")
-    params = deck_params(deck)
-    if "pstart" not in params:
-        raise DatasheetError(f"{deck}: no .param pstart")
+    params = run_params(run, "p1db", ("pstart",))
     top = min(run.one("p1db", "stress_pin_top_dbm", corner) for corner in CORNERS)
     rows = ["| device or MIM | rating (V) | peak, worst corner (V) | least margin in this table (V) |",
             "|---|---|---|---|"]
-    closest = None
+    peaks = []
     for name, rating, _, _ in load_stress():
         peak, corner = worst_corner(run, "p1db", f"peak_{name}_v")
         rows.append(f"| {STRESS_NAMES[name]} | {rating} | {number(peak)} ({corner}) | {number(rating - peak)} |")
-        if closest is None or rating - peak < closest[0]:
-            closest = (rating - peak, STRESS_NAMES[name], peak, rating, corner)
-    margin, label, peak, rating, corner = closest
+        peaks.append((STRESS_NAMES[name], peak, rating, corner))
+    # the first on a tie, as the table lists them
+    label, peak, rating, corner = min(peaks, key=lambda entry: entry[2] - entry[1])
     text = (f"Peak voltage across each device and MIM over the whole stepped drive of `p1db` ({TEST_RUN}), at "
             f"2.0 GHz in the high range from {params['pstart']:+.0f} dBm up to {top:+.0f} dBm available, at each "
             f"of the four corners; each row gives the worst corner and names it. {top:+.0f} dBm available is the "
