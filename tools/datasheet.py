@@ -133,7 +133,7 @@ def power_up(run):
     conditions = f"high range, 2.0 GHz, read {start:.0f} to {stop:.0f} ns after the supply starts to rise"
     sentence = (
         f"The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias "
-        f"resistors, so the gain settles only some hundreds of ns later. In `function`, with a "
+        f"resistors, so the gain settles only some hundreds of ns later. In `function` (extracted array), with a "
         f"{params['tramp'] * 1e9:.0f} ns supply ramp and the tone from {params['trf'] * 1e9:.0f} ns, the output stays "
         f"within {load_post('function').STARTUP_BAND_DB} dB of its reading from {settled:.0f} ns after the supply "
         f"starts to rise at {corner} ({run.one('function', 'settled_ns', 'tt'):.0f} ns at tt). A burst that starts "
@@ -192,7 +192,7 @@ def stress_table(run):
         peaks.append((STRESS_NAMES[name], peak, rating, corner))
     # the first on a tie, as the table lists them
     label, peak, rating, corner = min(peaks, key=lambda entry: entry[2] - entry[1])
-    text = (f"Peak voltage across each device and MIM over the whole stepped drive of `p1db` ({TEST_RUN}), at "
+    text = (f"Peak voltage across each device and MIM, extracted array, over the whole stepped drive of `p1db` ({TEST_RUN}), at "
             f"2.0 GHz in the high range from {params['pstart']:+.0f} dBm up to {top:+.0f} dBm available, at each "
             f"of the four corners; each row gives the worst corner and names it. {top:+.0f} dBm available is the "
             f"highest input power that this table covers. The closest to its rating is the {label}, "

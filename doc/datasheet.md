@@ -115,7 +115,7 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 | output noise, high range | 2.0 GHz, into 50 ohm, estimate | -156.2 | -153.6 | -153.1 |  | dBm/Hz | model | `make test` (signoff run) |
 | output noise, low range | 2.0 GHz, into 50 ohm, estimate | -167.2 | -164.7 | -164.6 |  | dBm/Hz | model | `make test` (signoff run) |
 
-The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias resistors, so the gain settles only some hundreds of ns later. In `function`, with a 100 ns supply ramp and the tone from 500 ns, the output stays within 0.05 dB of its reading from 760 ns after the supply starts to rise at ss_hot (620 ns at tt). A burst that starts sooner may have less gain than this table gives. No run has started the tone with the supply.
+The bias core starts with the supply (the bias start-up row), but G1 and G2 charge through their bias resistors, so the gain settles only some hundreds of ns later. In `function` (extracted array), with a 100 ns supply ramp and the tone from 500 ns, the output stays within 0.05 dB of its reading from 760 ns after the supply starts to rise at ss_hot (620 ns at tt). A burst that starts sooner may have less gain than this table gives. No run has started the tone with the supply.
 
 The step's mismatch sigma at 2.0 GHz is 0.063 dB over 30 samples at tt in the same run (limit 0.1333 dB, 3-sigma 0.4 dB). `make mismatch300` gave 0.056 dB over 300 samples, on the circuits of one tuning earlier. Over 100 samples at ss_hot (`make mismatch100`, extracted array) the step comes closest to its 11.4 to 12.6 dB window at 2.10 GHz, where mean - 3 sigma is 11.73 dB and mean + 3 sigma is 12.07 dB. Both edges lie inside the window at every frequency.
 
@@ -179,7 +179,7 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 ## Peak stress
 
-Peak voltage across each device and MIM over the whole stepped drive of `p1db` (`make test` (signoff run)), at 2.0 GHz in the high range from -20 dBm up to +7 dBm available, at each of the four corners; each row gives the worst corner and names it. +7 dBm available is the highest input power that this table covers. The closest to its rating is the pre-driver CS Vgs, 1.948 V against 1.95 V at ss_cold. In the high range the switched cells carry the always-on cells' drive; their stress in the low range at full drive, and the stress with RANGE toggled at full drive, have not been taken on the shipped circuit. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
+Peak voltage across each device and MIM, extracted array, over the whole stepped drive of `p1db` (`make test` (signoff run)), at 2.0 GHz in the high range from -20 dBm up to +7 dBm available, at each of the four corners; each row gives the worst corner and names it. +7 dBm available is the highest input power that this table covers. The closest to its rating is the pre-driver CS Vgs, 1.948 V against 1.95 V at ss_cold. In the high range the switched cells carry the always-on cells' drive; their stress in the low range at full drive, and the stress with RANGE toggled at full drive, have not been taken on the shipped circuit. Ratings are those of nfet_01v8 (1.95 V), nfet_g5v0d10v5 (10.5 V Vds, 5.5 V Vgs and Vdg) and cap_mim_m3_1 (5.0 V).
 
 | device or MIM | rating (V) | peak, worst corner (V) | least margin in this table (V) |
 |---|---|---|---|
