@@ -98,15 +98,16 @@ toggle_full: deps layout
 	done
 
 # the model at every corner: AM-AM, AM-PM, IMD3 against output power per tone,
-# and the small-signal cascade, each beside its own transistor run
+# and the small-signal cascade, each beside its own transistor run (whole=1
+# runs the whole driver at every corner, where signoff runs it at tt alone)
 RECORD_FILES := model_curve.csv whole_curve.csv model_imd3.csv model_sparam_hi.csv model_sparam_lo.csv model.json
 
 records: deps layout
 	mkdir -p build
-	signoff sim $(CONFIG) model -j 2 --corner tt,ss_hot,ss_cold,ff_cold --out build/runs/records > build/runs-records.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-records.log
+	signoff sim $(CONFIG) model -j 2 --corner tt,ss_hot,ss_cold,ff_cold --at whole=1 --out build/runs/records > build/runs-records.log 2>&1; echo "signoff sim exit status $$?" >> build/runs-records.log
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		mkdir -p runs/records/$$corner; \
-		for file in $(RECORD_FILES); do cp build/runs/records/spec/model/$$corner/$$file runs/records/$$corner/ || exit 1; done; \
+		for file in $(RECORD_FILES); do cp build/runs/records/spec/model/$${corner}_whole_1.0/$$file runs/records/$$corner/ || exit 1; done; \
 	done
 	cp build/runs-records.log runs/records/sim.log
 	cp build/runs/records/spec/table.md runs/records/table.md

@@ -2,6 +2,15 @@ jewel_drive compression: stepped 2.0 GHz drive, high range, and a held tone near
 .param pstart=-20 pa=2 na=7 ta=12n pb=1 nb=9 tb=40n pc=2 nc=3 tc=16n
 .include stepped_drive.inc
 
+* Both runs hold the step to 5 ps at ngspice's default reltol. At the
+* project's 1e-4 with a 10 ps limit, the truncation-error control took 2.5 to
+* 5 ps under full drive and up to 10 ps below it, and the bench took 3323 s
+* at tt on a core of its own. Here it took 1866 s at ss_hot, where V2/V1 read 0.3021
+* (0.3022 at 1e-4 with 5 ps, 0.3003 at 1e-4 with 10 ps, 0.2990 at the default
+* reltol with 10 ps), OP1dB 0.002 dB lower, PAE 0.02 % lower and the stepped
+* against held gain 0.003 dB further apart than at 1e-4 with 10 ps.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -10,7 +19,7 @@ save v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(x
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
 + @r.xdut.xo.xout.xlch.rs[i] @r.xdut.xo.xpd.xl1.rs[i] v(xdut.xo.xstab.mid) v(rfout_d)
 + @r.xdut.xo.xout.xlt.rs[i] v(xdut.xo.xout.snub) @r.xdut.xo.xout.xsnr1.rbody[i] @r.xdut.xo.xout.xsnr2.rbody[i]
-tran 5p 492n 0 10p
+tran 5p 492n 0 5p
 wrdata p1db.txt v(src) v(rfout) i(vsup) v(vdd) v(vss) v(vsso) v(xdut.xo.drn) v(xdut.g2) v(xdut.g1)
 + v(xdut.xo.vddp) v(xdut.xo.xarr.xc1_x) v(xdut.xo.xarr.xc16_x) v(xdut.xo.vcas_sw)
 + v(xdut.xo.xpd.d) v(xdut.xo.xpd.d1) v(xdut.xo.xpd.gcas) v(xdut.xo.xout.mid)
@@ -65,7 +74,7 @@ alterparam tb = 400n
 alterparam nc = 0
 reset
 save v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
-tran 5p 250n 0 10p
+tran 5p 250n 0 5p
 wrdata p1db_held.txt v(src) v(rfout) i(vsup) v(xdut.g2) v(xdut.g1)
 .endc
 .end

@@ -4,9 +4,12 @@ jewel_drive range toggle, 2.0 GHz at -20 dBm, RANGE high, low, high from a settl
 
 * timing
 * The run starts from the operating point with the tone already on, so only
-* the rectified RF moves G2 at first. Each range is then held for 1.1 us, so
-* that any settling time up to the 1 us limit can be read.
-.param tfall=400n trise=1500n
+* the rectified RF moves G2 at first; the high range is read in its last
+* 100 ns before the falling edge. Each range is then held for 650 ns: the
+* settled value is read in the last 50 ns, checked flat against the 50 ns
+* before, so any settling time up to about 550 ns can be read, past the
+* toggle_settle limit of 500 ns. Settling has taken 88 to 166 ns.
+.param tfall=250n trise=900n
 
 * Under RF the default reltol takes steps about twice as long as the project's
 * 1e-4, and this bench only compares the output with itself. At tt the step
@@ -34,7 +37,7 @@ rrange rangesrc range 50
 set num_threads=1
 set wr_singlescale
 save v(rfout) v(range) v(xdut.xo.vcas_sw) v(xdut.g2)
-tran 1n 2.6u 0 1n
+tran 1n 1.55u 0 1n
 wrdata toggle.txt v(rfout) v(range) v(xdut.xo.vcas_sw) v(xdut.g2)
 .endc
 .end

@@ -495,15 +495,18 @@ in the last column are from the project's benches on the extracted array.
        G2 settled, and gated only the high range's gain, so a slow
        ``jd_rsw`` or lost VCAS_SW decoupling passed.
      - A ``toggle`` bench that starts from a settled bias and holds each
-       range for 1.1 us, with the settled step and the settling time after
-       each edge as project rows, and a planted fault in the VCAS_SW
-       decoupling. ``function`` no longer prints a step.
-     - Rows ``toggle_step`` (11.4 to 12.6 dB) and ``toggle_settle`` (at most
-       1 us) at every corner in ``signoff run``, results in the README. The
-       fault ``vcas_sw_decoupling_oversized`` (1.6 nF on VCAS_SW) leaves the
-       output unsettled 1.1 us after at least one edge at every corner and
-       fails ``toggle_settle``, while the small-signal step moves by 0.2 dB
-       only.
+       range long enough to read its settling, with the settled step and
+       the settling time after each edge as project rows, and a planted
+       fault in the VCAS_SW decoupling. ``function`` no longer prints a
+       step.
+     - Rows ``toggle_step`` (11.4 to 12.6 dB) and ``toggle_settle`` at every
+       corner in ``signoff run``, results in the README. Each range was
+       first held 1.1 us against a limit of 1 us; to shorten CI it is now
+       held 650 ns and the limit is 500 ns (settling has taken 88 to
+       166 ns). The fault ``vcas_sw_decoupling_oversized`` (1.6 nF on
+       VCAS_SW) leaves the output unsettled at the next edge and fails
+       ``toggle_settle`` (both edges at ff_cold in a scratch ``signoff
+       sim``), while the small-signal step moves by 0.2 dB only.
    * - E6
      - minor
      - The recorded ``toggle_full`` predated the package and read the supply

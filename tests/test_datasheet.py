@@ -383,6 +383,25 @@ def test_stress_table_without_the_deck_fails(datasheet, run):
         datasheet.stress_table(datasheet.Run(str(run)))
 
 
+def test_agreement_at_tt_alone(datasheet, run):
+    # signoff runs the whole driver on transistors at tt only
+    for corner in ("ss_hot", "ss_cold", "ff_cold"):
+        (run / "spec" / "model" / corner / "whole_curve.csv").unlink()
+    rows = datasheet.agreement_table(datasheet.Run(str(run))).splitlines()[2:]
+    assert [row.split("|")[1].strip() for row in rows] == ["tt"]
+
+
+def test_agreement_at_every_corner_that_ran(datasheet, run):
+    rows = datasheet.agreement_table(datasheet.Run(str(run))).splitlines()[2:]
+    assert [row.split("|")[1].strip() for row in rows] == list(CORNERS)
+
+
+def test_agreement_without_tt_fails(datasheet, run):
+    (run / "spec" / "model" / "tt" / "whole_curve.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="whole_curve.csv: no such file"):
+        datasheet.agreement_table(datasheet.Run(str(run)))
+
+
 def test_power_up(datasheet, run):
     set_figure(run, "function", "ss_hot", "settled_ns", 760.0)
     set_figure(run, "function", "tt", "settled_ns", 620.0)

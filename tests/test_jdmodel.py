@@ -181,3 +181,16 @@ def test_wire_capacitors_of_an_extraction(tmp_path):
     assert wire_capacitors(netlist) == 2
     with pytest.raises(SimulationError, match="no subcircuit"):
         wire_capacitors(netlist, "jd_cell")
+
+
+# the whole driver on transistors: at tt, and elsewhere only when asked
+
+@pytest.mark.parametrize("corner, asked, wanted", [
+    ("tt", None, True), ("ss_hot", None, False), ("ff_cold", "0", False), ("ss_cold", "1.0", True)])
+def test_whole_driver_wanted(monkeypatch, corner, asked, wanted):
+    from jdmodel.bench import whole_driver_wanted
+    if asked is None:
+        monkeypatch.delenv("SIGNOFF_WHOLE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_WHOLE", asked)
+    assert whole_driver_wanted(corner) is wanted

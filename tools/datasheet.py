@@ -703,11 +703,18 @@ def read_curve(path):
 
 
 def agreement_table(run):
-    """The model's OP1dB and gain against its own transistor run, corner by corner."""
+    """The model's OP1dB and gain against its own transistor run, at each corner that ran it.
+
+    The model bench runs the whole driver on transistors at tt, where the
+    specification sets the agreement, and at the other corners only when
+    asked (make records); a sign-off run without tt's is an error.
+    """
     lines = ["| corner | OP1dB, transistors (dBm) | OP1dB, model (dBm) | difference (dB) | "
              "largest gain difference (dB) | at Pin (dBm) |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         folder = os.path.join(run.folder, "spec", "model", corner)
+        if corner != "tt" and not os.path.isfile(os.path.join(folder, "whole_curve.csv")):
+            continue
         transistors = read_curve(os.path.join(folder, "whole_curve.csv"))
         model = read_curve(os.path.join(folder, "model_curve.csv"))
         model_pin = [pin for pin, _ in model]
@@ -807,7 +814,7 @@ def electrical(run, up_conditions):
         row("gain step, settled transient", "2.0 GHz at -20 dBm, each range held to settle", "toggle", "step_db",
             "11.4 to 12.6 (own row)", "dB", EXTRACTED, typical="middle"),
         row("range switching time", "to within 0.1 dB, falling and rising RANGE", "toggle", "settle_ns",
-            "at most 1000 (own row)", "ns", EXTRACTED, typical="max", digits=0),
+            "at most 500 (own row)", "ns", EXTRACTED, typical="max", digits=0),
         row("bias start-up", "1 us and 1 ms supply ramps", "startup", "settle_us", "at most 10", "us", EXTRACTED),
         row("pre-driver loop phase margin", "every unity crossing", "predrv_loop", "pm_deg", "at least 45", "deg",
             EXTRACTED, typical="min", digits=1),
@@ -902,7 +909,7 @@ The PA's input is not exactly 50 ohm, and the step must hold into it as well. `m
 
 ![IMD3 of the model against output power per tone](imd3.png)
 
-The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. The model bench runs the whole driver's stepped drive on transistors beside the blocks, and the table below compares the two. The row `model_op1db` holds the difference to 0.5 dB at tt. The gain differs most in the expansion near -10 dBm, where the array block alone expands a little more than it does behind the pre-driver.
+The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. At tt the model bench runs the whole driver's stepped drive on transistors beside the blocks, and the table below compares the two. The row `model_op1db` holds the difference to 0.5 dB at tt, where the specification sets it. At the other corners sign-off builds the model without that run, its longest; `make records` runs it at every corner, and its record under `runs/records` predates the class-J output network. The gain differs most in the expansion near -10 dBm, where the array block alone expands a little more than it does behind the pre-driver.
 
 {agreement}
 

@@ -57,7 +57,7 @@ Into a PA input at VSWR 2:1, twelve phases at every corner (`make loadpull`, `ru
 
 The final `.ci/run` (commit 8edb5ce, a fresh clone with an empty HOME, 8 cores, beside it only a short `signoff run` of jd_array in another clone) passed in 6457 s (108 minutes): far over the 45-minute target and close to the 120 minutes past which CI is refused. Its spec stage took 4749 s. On this machine the long transients ran about twice as long as on the machine of the run before (3386 s on commit de5f6b2): `p1db` took 40 (ss_hot) to 66 (ff_cold) minutes a corner with every core busy, for 492 ns of stepped drive and the 250 ns reference tone at reltol 1e-4, and ran past its 60-minute time-out at ss_cold and ff_cold in a run before this one, so the configuration now doubles every time-out (`patience = 2`, `notes/failures.md`). The planted faults took 1666 s, most of it the toggle fault's four corners, two at a time. It ended with SIGNOFF OPEN on `signoff/jewel_drive.toml`, whose only misses are the two class-J rows on the pending list, and SIGNOFF PASS on `signoff/jd_array.toml`, so the driver is not signed off. Its figures are those of the run on de5f6b2, whose circuits it shares. `doc/datasheet.md` and the plots under `doc/` were made by `make datasheet` from this run and the records under `runs/`.
 
-The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and runs the whole driver's stepped drive on transistors beside them for the comparison. `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
+The model bench (`model`, `python3 -m jdmodel.bench`) simulates the input match, the pre-driver, and the array with its output network as three blocks through the corner's netlists, each block with its share of the package, composes them, and at tt runs the whole driver's stepped drive on transistors beside them for the comparison that the specification sets there (`make records` runs it at every corner). `model_ss` (`python3 -m jdmodel.small_signal`) runs only the same blocks' S-parameters and their cascade, and holds the model's gain step. The planted fault `switched_cell_on_vdd` is entered a second time against the model's step, so that a planted circuit fault moves a figure of the model.
 
 `signoff run signoff/jd_array.toml` checks the drawn array alone: DRC in Magic and KLayout, LVS against `circuit/jd_array.sp`, the planted layout fault and the row `array_step` on the extraction at every corner, with the array's ground and RFOUT in the QFN.
 
@@ -76,7 +76,7 @@ make ground_sweep  # at every corner: the package scaled 0.5 to 2 times, the via
                    # route, the pre-driver at its mean current at OP1dB, both loops
 make loadpull   # the step into a VSWR 2:1 load at twelve phases, every corner
 make toggle_full  # RANGE toggled at full drive at ff_cold and ss_cold: supply, bias and stress
-make records    # the model's curves, IMD3 and cascade at every corner, beside the transistors
+make records    # the model's curves, IMD3 and cascade at every corner, each beside the whole driver on transistors
 make crossings  # sparam, p1db, both loops, startup and quiescent at four corner crossings
 make mismatch100  # the step under mismatch at ss_hot, 100 samples, and its 3-sigma edges
 make mismatch300  # the step under mismatch at tt, 300 samples

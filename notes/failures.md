@@ -258,3 +258,14 @@ To save time in `.ci/run`, `function` was shortened to read the high range at 83
 ## p1db past its time-out at the cold corners
 
 On an 8-core machine with every core busy, `.ci/run` stopped `p1db` at ss_cold and ff_cold after its 60-minute time-out; a `signoff sim` of the same bench at the four corners, four and then eight runs side by side, took 56 minutes at ss_cold and passed 60 at ff_cold. The same bench had taken about 30 minutes a corner on the machine of the run before. `sparam` took 26 s at tt alone, as before, so the difference lies in the long transients. A 30 ns piece of the deck took 23 s with KLU as with SPARSE, with about 70 % of it in loading the devices, so the solver is not the cost. Fix: `patience = 2` in the configuration, so that every time-out is twice the tool's own. The cost of the stepped drive itself, and the 45-minute aim for `.ci/run`, are still open.
+
+## CI past its 120 minutes
+
+The `.ci/run` on record was stopped at 7200 s, in the planted faults, after a spec stage of 5690 s; the same commit had passed here in 6457 s. Scratch runs of the benches' own decks on the extracted array, each ngspice on a core of its own beside others, showed where the time went:
+
+- `p1db` took 3323 s at tt at reltol 1e-4 with its 10 ps limit: under full drive the truncation-error control cut the step to 2.5 to 5 ps. At ngspice's default reltol with the same limit it took 1402 s at tt and read OP1dB within 0.006 dB, PAE within 0.05 % and every peak stress within 5 mV at all four corners, but V2/V1 at OP1dB 0.0013 to 0.0023 lower: 0.2990 at ss_hot, under the row's 0.30. With the step held to 5 ps, V2/V1 at ss_hot read 0.3021 at the default reltol and 0.3022 at 1e-4 (trtol 20), so the 10 ps step, not the tolerance, set it, and the 1e-4 run's 0.3003 was itself 0.002 low. The default reltol with 5 ps took 1866 s at ss_hot.
+- The model bench ran the whole driver's stepped drive, its longest run, at every corner, though its agreement is judged at tt only, and it starts its block runs side by side under one of signoff's slots.
+- `toggle` held each range 1.1 us, for settling that takes 88 to 166 ns.
+- In `function` the step is left to the truncation-error control; with it held to 10 ps the high-range gain read 0.04 dB lower at tt (15.96 against 16.00 dB) and the run took 1916 s, so that bench stays as it was.
+
+Fix: `p1db` runs at the default reltol with the step held to 5 ps (at ss_hot the stepped against held gain then reads 0.045 dB, against 0.043 before and a limit of 0.05); the model's stepped-drive decks run at the default reltol with 10 ps, which reads OP1dB as above; the model bench runs the whole driver at tt, and at every corner in `make records` (`--at whole=1`); `toggle` holds each range 650 ns and its limit is 500 ns, which the bench can still read. A first set of these scratch runs was made without the `.spiceinit` that signoff writes (`ngbehavior=hsa` among its lines) and read the small-signal gain 0.38 dB away from signoff's own runs of the same deck; every figure above comes from runs with it (`SPICE_USERINIT_DIR` set to signoff's `spice` folder).
