@@ -85,13 +85,13 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 | mu | 0.1 to 6 GHz, both ranges, idle and raised bias | 1.00 | 1.00 | 1.00 |  |  | extracted array | `make test` (signoff run) |
 | Rollett K | 0.1 to 15 GHz, both ranges, idle and raised bias | 1.50 | 1.83 | 2.05 | above 1 (own row) |  | extracted array | `make test` (signoff run) |
 | mu | 0.1 to 15 GHz, both ranges, idle and raised bias | 1.00 | 1.00 | 1.00 | above 1 (own row) |  | extracted array | `make test` (signoff run) |
-| OP1dB | high range, 2.0 GHz | 10.77 | 13.88 | 15.83 | at least 8 | dBm | extracted array | `make test` (signoff run) |
-| Psat | high range, 2.0 GHz, up to +7 dBm in | 11.29 | 14.15 | 16.08 |  | dBm | extracted array | `make test` (signoff run) |
-| PAE at OP1dB | pre-driver and bias in the DC power | 17.22 | 25.77 | 32.79 | at least 15 | % | extracted array | `make test` (signoff run) |
-| peak PAE | over the drive sweep | 17.40 | 25.79 | 32.79 |  | % | extracted array | `make test` (signoff run) |
+| OP1dB | high range, 2.0 GHz | 10.77 | 13.89 | 15.84 | at least 8 | dBm | extracted array | `make test` (signoff run) |
+| Psat | high range, 2.0 GHz, up to +7 dBm in | 11.29 | 14.14 | 16.08 |  | dBm | extracted array | `make test` (signoff run) |
+| PAE at OP1dB | pre-driver and bias in the DC power | 17.20 | 25.77 | 32.81 | at least 15 | % | extracted array | `make test` (signoff run) |
+| peak PAE | over the drive sweep | 17.38 | 25.79 | 32.81 |  | % | extracted array | `make test` (signoff run) |
 | network efficiency at OP1dB | load power over the array's RF power at DRN | 65.3 | 66.9 | 68.2 |  | % | extracted array | `make test` (signoff run) |
-| V2/V1 at DRN at OP1dB | high range, 2.0 GHz | 0.300 | 0.342 | 0.390 | 0.30 to 0.40 (own row) |  | extracted array | `make test` (signoff run) |
-| stepped against held gain | drive step 1 dB into compression, tone held 250 ns | -0.043 | -0.021 | -0.014 | within 0.05 (own row) | dB | extracted array | `make test` (signoff run) |
+| V2/V1 at DRN at OP1dB | high range, 2.0 GHz | 0.302 | 0.343 | 0.390 | 0.30 to 0.40 (own row) |  | extracted array | `make test` (signoff run) |
+| stepped against held gain | drive step 1 dB into compression, tone held 250 ns | -0.045 | -0.022 | -0.014 | within 0.05 (own row) | dB | extracted array | `make test` (signoff run) |
 | gain step at operating power | high range 6 dB under its OP1dB, 2.0 GHz | 11.60 | 11.71 | 11.87 | 11.4 to 12.6 (own row) | dB | extracted array | `make test` (signoff run) |
 | gain rise before compression, high range | from -20 dBm of input to the peak | 2.24 | 2.76 | 3.87 |  | dB | extracted array | `make test` (signoff run) |
 | gain rise before compression, low range | from -20 dBm of input to the peak | 2.55 | 3.28 | 4.45 |  | dB | extracted array | `make test` (signoff run) |
@@ -101,17 +101,17 @@ Min and max are over the four corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, h
 | Re Z(2 f0) / Ropt | at DRN, array idle | 0.104 | 0.123 | 0.162 | at most 0.1 (own row) |  | extracted array | `make test` (signoff run) |
 | quiescent supply power | high range |  | 17.27 |  | at most 40 | mW | extracted array | `make test` (signoff run) |
 | transient gain from power-up | high range, 2.0 GHz, read 978 to 998 ns after the supply starts to rise | 14.30 | 16.00 | 17.89 | at least 12 | dB | extracted array | `make test` (signoff run) |
-| gain step, settled transient | 2.0 GHz at -20 dBm, each range held to settle | 12.01 | 12.10 | 12.17 | 11.4 to 12.6 (own row) | dB | extracted array | `make test` (signoff run) |
-| range switching time | to within 0.1 dB, falling and rising RANGE | 88 | 127 | 166 | at most 1000 (own row) | ns | extracted array | `make test` (signoff run) |
+| gain step, settled transient | 2.0 GHz at -20 dBm, each range held to settle | 12.00 | 12.10 | 12.17 | 11.4 to 12.6 (own row) | dB | extracted array | `make test` (signoff run) |
+| range switching time | to within 0.1 dB, falling and rising RANGE | 90 | 127 | 166 | at most 500 (own row) | ns | extracted array | `make test` (signoff run) |
 | bias start-up | 1 us and 1 ms supply ramps | 0.00 | 0.00 | 0.00 | at most 10 | us | extracted array | `make test` (signoff run) |
 | pre-driver loop phase margin | every unity crossing | 81.0 | 101.9 | 179.4 | at least 45 | deg | extracted array | `make test` (signoff run) |
 | jd_stab loop gain peak | 0.1 to 6 GHz | -43.5 | -21.2 | -18.4 | at most -6 | dB | extracted array | `make test` (signoff run) |
 | jd_stab loop gain peak | 0.1 to 15 GHz | -43.5 | -21.2 | -18.4 | at most -6 (own row) | dB | extracted array | `make test` (signoff run) |
-| model OP1dB | from the block simulations | 10.88 | 13.96 | 15.91 |  | dBm | model | `make test` (signoff run) |
-| model OP1dB error | against the whole driver on transistors |  | 0.16 |  | at most 0.5 at tt | dB | model | `make test` (signoff run) |
+| model OP1dB | from the block simulations | 10.89 | 13.97 | 15.92 |  | dBm | model | `make test` (signoff run) |
+| model OP1dB error | against the whole driver on transistors |  | 0.17 |  | at most 0.5 at tt | dB | model | `make test` (signoff run) |
 | model gain step | 1.9 to 2.1 GHz, typ at 2.0 GHz | 12.04 | 12.12 | 12.22 | 11.4 to 12.6 (own row) | dB | model | `make test` (signoff run) |
 | IMD3 | 2 dBm output per tone, 1 MHz apart | -23.7 | -21.6 | -19.4 | at most -30 (stretch) | dBc | model | `make test` (signoff run) |
-| AM-PM at OP1dB | against small signal | -7.3 | 4.9 | 15.3 |  | deg | model | `make test` (signoff run) |
+| AM-PM at OP1dB | against small signal | -7.6 | 4.6 | 15.2 |  | deg | model | `make test` (signoff run) |
 | output noise, high range | 2.0 GHz, into 50 ohm, estimate | -156.2 | -153.6 | -153.1 |  | dBm/Hz | model | `make test` (signoff run) |
 | output noise, low range | 2.0 GHz, into 50 ohm, estimate | -167.2 | -164.7 | -164.6 |  | dBm/Hz | model | `make test` (signoff run) |
 
@@ -150,14 +150,11 @@ The PA's input is not exactly 50 ohm, and the step must hold into it as well. `m
 
 ![IMD3 of the model against output power per tone](imd3.png)
 
-The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. The model bench runs the whole driver's stepped drive on transistors beside the blocks, and the table below compares the two. The row `model_op1db` holds the difference to 0.5 dB at tt. The gain differs most in the expansion near -10 dBm, where the array block alone expands a little more than it does behind the pre-driver.
+The model composes three blocks cut at G1 and G2. The input match is linear, and its Thevenin source at G1 is exact. The pre-driver is driven from that source into the array block's small-signal input impedance, and its output is turned into a Thevenin source behind its own output impedance. The array block with its output network is driven through that impedance, so its large-signal input impedance is in its own curve. AM-AM and AM-PM are tables of the stepped-drive runs, interpolated in dB. At tt the model bench runs the whole driver's stepped drive on transistors beside the blocks, and the table below compares the two. The row `model_op1db` holds the difference to 0.5 dB at tt, where the specification sets it. At the other corners sign-off builds the model without that run, its longest; `make records` runs it at every corner, and its record under `runs/records` predates the class-J output network. The gain differs most in the expansion near -10 dBm, where the array block alone expands a little more than it does behind the pre-driver.
 
 | corner | OP1dB, transistors (dBm) | OP1dB, model (dBm) | difference (dB) | largest gain difference (dB) | at Pin (dBm) |
 |---|---|---|---|---|---|
-| tt | 13.80 | 13.96 | 0.16 | +0.26 | -8 |
-| ss_hot | 10.63 | 10.88 | 0.25 | +0.28 | -9 |
-| ss_cold | 13.22 | 13.38 | 0.16 | +0.49 | -9 |
-| ff_cold | 15.78 | 15.91 | 0.13 | -0.20 | -19 |
+| tt | 13.80 | 13.97 | 0.17 | +0.27 | -8 |
 
 A Rapp fit of the whole driver misses by 0.70 dB rms at tt, because the class-AB array expands by about 2 dB before it compresses, so the tables are used.
 
@@ -167,15 +164,15 @@ IMD3 comes from a two-tone envelope run of the model, 1 MHz apart, and is the la
 
 | output per tone (dBm) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| -6 | -24.5 | -22.4 | -20.8 | -28.4 |
+| -6 | -24.4 | -22.4 | -20.8 | -28.4 |
 | -4 | -22.7 | -21.4 | -19.6 | -25.3 |
-| -2 | -21.7 | -21.1 | -19.1 | -23.7 |
-| 0 | -21.4 | -21.6 | -19.0 | -22.9 |
+| -2 | -21.7 | -21.1 | -19.0 | -23.7 |
+| 0 | -21.4 | -21.6 | -18.9 | -22.9 |
 | 2 | -21.6 | -23.7 | -19.4 | -22.7 |
-| 4 | -22.7 | -31.0 | -20.8 | -23.2 |
-| 6 | -27.2 | -18.0 | -27.0 | -24.4 |
-| 8 | -26.5 | beyond the curve | -20.7 | -27.0 |
-| 10 | -11.1 | beyond the curve | beyond the curve | -21.5 |
+| 4 | -22.7 | -31.0 | -20.9 | -23.2 |
+| 6 | -27.3 | -18.0 | -27.1 | -24.4 |
+| 8 | -26.5 | beyond the curve | -20.7 | -26.9 |
+| 10 | -11.1 | beyond the curve | beyond the curve | -21.4 |
 
 ## Peak stress
 
@@ -188,7 +185,7 @@ Peak voltage across each device and MIM, extracted array, over the whole stepped
 | always-on cell, CS Vgd | 1.95 | 1.49 (ff_cold) | 0.46 |
 | always-on cell, cascode Vds (nfet_g5v0d10v5) | 10.5 | 4.26 (ff_cold) | 6.24 |
 | always-on cell, cascode Vdg | 5.5 | 3.32 (ff_cold) | 2.18 |
-| switched cell, cascode Vdg | 5.5 | 3.07 (ff_cold) | 2.43 |
+| switched cell, cascode Vdg | 5.5 | 3.06 (ff_cold) | 2.44 |
 | always-on cell, cascode Vgs | 5.5 | 1.87 (ff_cold) | 3.63 |
 | C_H (DRN to VDD) | 5.0 | 3.32 (ff_cold) | 1.68 |
 | 2 f0 trap MIM | 5.0 | 2.34 (ff_cold) | 2.66 |
@@ -208,7 +205,7 @@ Peak voltage across each device and MIM, extracted array, over the whole stepped
 | range switch, NMOS Vds | 10.5 | 2.05 (ff_cold) | 8.45 |
 | range switch, NMOS Vdg | 5.5 | 2.05 (ff_cold) | 3.45 |
 | range switch, PMOS Vsd | 10.5 | 0.26 (ff_cold) | 10.24 |
-| switched cell, CS Vds | 1.95 | 1.12 (ff_cold) | 0.83 |
+| switched cell, CS Vds | 1.95 | 1.11 (ff_cold) | 0.84 |
 | switched cell, CS Vgd | 1.95 | 1.57 (ff_cold) | 0.38 |
 | switched cell, cascode Vds | 10.5 | 4.05 (ff_cold) | 6.45 |
 | switched cell, cascode Vgs | 5.5 | 1.66 (ff_cold) | 3.84 |

@@ -269,3 +269,5 @@ The `.ci/run` on record was stopped at 7200 s, in the planted faults, after a sp
 - In `function` the step is left to the truncation-error control; with it held to 10 ps the high-range gain read 0.04 dB lower at tt (15.96 against 16.00 dB) and the run took 1916 s, so that bench stays as it was.
 
 Fix: `p1db` runs at the default reltol with the step held to 5 ps (at ss_hot the stepped against held gain then reads 0.045 dB, against 0.043 before and a limit of 0.05); the model's stepped-drive decks run at the default reltol with 10 ps, which reads OP1dB as above; the model bench runs the whole driver at tt, and at every corner in `make records` (`--at whole=1`); `toggle` holds each range 650 ns and its limit is 500 ns, which the bench can still read. A first set of these scratch runs was made without the `.spiceinit` that signoff writes (`ngbehavior=hsa` among its lines) and read the small-signal gain 0.38 dB away from signoff's own runs of the same deck; every figure above comes from runs with it (`SPICE_USERINIT_DIR` set to signoff's `spice` folder).
+
+The `.ci/run` on commit 7112b87 then passed here in 5156 s (spec stage 3908 s, planted faults 1194 s), against 6457 s before. The 45-minute aim is still missed: the spec stage is bound by the sum of its transients on eight cores, with `p1db` (40 minutes a corner), `opstep` (22) and `function` (21 to 24) the largest.
