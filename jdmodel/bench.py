@@ -115,32 +115,17 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def report(model, folder, pin_tr=None, pout_tr=None, pdc_tr=None, g2_tr=None):
-    """Print the model's figures, and beside them the whole driver's where it was run."""
+def report(model, folder):
+    """Print the model's figures and write its curves and records into folder."""
     ip1, op1 = model.p1db()
-    whole = pin_tr is not None
-    if whole:
-        ip1_tr, op1_tr = p1db(pin_tr, pout_tr)
-
-        # where the two differ: the G2 swing that the pre-driver block predicts, up to 3 dB past IP1dB
-        upto = pin_tr <= ip1_tr + 3.0
-        g2_error = 20 * np.log10(np.abs(model.g2_voltage(source_emf(pin_tr[upto]))) / np.abs(g2_tr[upto]))
-        print(f"g2_err_max_db = {np.max(np.abs(g2_error)):.4f}")
     print(f"op1db_dbm = {op1:.4f}")
-    if whole:
-        print(f"op1db_tr_dbm = {op1_tr:.4f}")
-        print(f"op1db_err_db = {op1db_error_db(op1, op1_tr):.4f}")
     print(f"ip1db_dbm = {ip1:.4f}")
-    if whole:
-        print(f"ip1db_tr_dbm = {ip1_tr:.4f}")
 
     # small signal, composed from the three blocks
     for range_name, tag in (("high", "hi"), ("low", "lo")):
         print(f"gain_{tag}_db = {model.gain_db(range_name):.4f}")
         print(f"s11_{tag}_db = {model.match_db(range_name, 1):.4f}")
         print(f"s22_{tag}_db = {model.match_db(range_name, 2):.4f}")
-    if whole:
-        print(f"gain_tr_ss_db = {np.mean(pout_tr[:3] - pin_tr[:3]):.4f}")
     for step in model.step_db():
         print(f"step_db = {step:.4f}")
     print(f"step_err_max_db = {np.max(np.abs(model.step_error_db())):.4f}")
@@ -149,9 +134,6 @@ def report(model, folder, pin_tr=None, pout_tr=None, pdc_tr=None, g2_tr=None):
     print(f"am_pm_deg_op1db = {model.am_pm_deg(ip1)[0]:.4f}")
     print(f"imd3_dbc = {model.imd3_dbc(IMD3_TONE_DBM):.4f}")
     print(f"pae_pct = {model.pae_pct(ip1):.4f}")
-    if whole:
-        pdc_at = np.interp(ip1_tr, pin_tr, pdc_tr)
-        print(f"pae_tr_pct = {pae_pct(dbm_to_w(op1_tr), dbm_to_w(ip1_tr), pdc_at):.4f}")
 
     # output noise, an estimate from .noise
     for range_name, tag in (("high", "hi"), ("low", "lo")):
@@ -175,12 +157,6 @@ def report(model, folder, pin_tr=None, pout_tr=None, pdc_tr=None, g2_tr=None):
               ["pin_dbm", "pout_dbm", "gain_db", "am_pm_deg", "pae_pct"],
               [[f"{a:.3f}", f"{b:.4f}", f"{b - a:.4f}", f"{c:.4f}", f"{d:.4f}"]
                for a, b, c, d in zip(pin, pout, model.am_pm_deg(pin), model.pae_pct(pin))])
-    if whole:
-        pae_tr = pae_pct(dbm_to_w(pout_tr), dbm_to_w(pin_tr), pdc_tr)
-        write_csv(os.path.join(folder, "whole_curve.csv"),
-                  ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"],
-                  [[f"{a:.3f}", f"{b:.4f}", f"{b - a:.4f}", f"{c:.4f}"]
-                   for a, b, c in zip(pin_tr, pout_tr, pae_tr)])
     rows = []
     for tone in IMD3_SWEEP_DBM:
         try:
@@ -200,6 +176,29 @@ def report(model, folder, pin_tr=None, pout_tr=None, pdc_tr=None, g2_tr=None):
                    "rapp": vars(rapp), "saleh": vars(saleh),
                    "noise": "estimate from .noise at 2.0 GHz; ngspice has no periodic noise analysis"},
                   handle, indent=2)
+
+
+def compare(model, folder, pin_tr, pout_tr, pdc_tr, g2_tr):
+    """Print the whole driver's figures beside the model's, and write its curve into folder."""
+    ip1, op1 = model.p1db()
+    ip1_tr, op1_tr = p1db(pin_tr, pout_tr)
+
+    # where the two differ: the G2 swing that the pre-driver block predicts, up to 3 dB past IP1dB
+    upto = pin_tr <= ip1_tr + 3.0
+    g2_error = 20 * np.log10(np.abs(model.g2_voltage(source_emf(pin_tr[upto]))) / np.abs(g2_tr[upto]))
+    print(f"g2_err_max_db = {np.max(np.abs(g2_error)):.4f}")
+    print(f"op1db_tr_dbm = {op1_tr:.4f}")
+    print(f"op1db_err_db = {op1db_error_db(op1, op1_tr):.4f}")
+    print(f"ip1db_tr_dbm = {ip1_tr:.4f}")
+    print(f"gain_tr_ss_db = {np.mean(pout_tr[:3] - pin_tr[:3]):.4f}")
+    pdc_at = np.interp(ip1_tr, pin_tr, pdc_tr)
+    print(f"pae_tr_pct = {pae_pct(dbm_to_w(op1_tr), dbm_to_w(ip1_tr), pdc_at):.4f}")
+
+    pae_tr = pae_pct(dbm_to_w(pout_tr), dbm_to_w(pin_tr), pdc_tr)
+    write_csv(os.path.join(folder, "whole_curve.csv"),
+              ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"],
+              [[f"{a:.3f}", f"{b:.4f}", f"{b - a:.4f}", f"{c:.4f}"]
+               for a, b, c in zip(pin_tr, pout_tr, pae_tr)])
 
 
 def whole_driver_wanted(corner):
@@ -228,13 +227,13 @@ def main():
     model = build(runner, corner, vdd)
     print(f"note: model at {corner} from the block simulations "
           f"{', '.join(model.sources['simulations'])} of this run")
+    report(model, folder)
     if whole:
         runner.wait("whole_tran")
-        report(model, folder, *transistors(runner, vdd))
+        compare(model, folder, *transistors(runner, vdd))
     else:
         print(f"note: the whole driver on transistors was not run at {corner}: the model's agreement "
               "on OP1dB is judged at tt, and make records runs it at every corner")
-        report(model, folder)
 
 
 if __name__ == "__main__":
